@@ -1,0 +1,58 @@
+# wearable-dpram: build, simulate and sign off.
+#   make              build what the runs need: the sequencer netlist (Yosys) and the generated cells
+#   make test         the project's own tests (pytest), generated files against their generators
+#   make sim CORNER=ss_1v62_m20     the whole macro on transistors at one corner (signoff sim)
+#   make mc BENCH=senseamp          the fixed-seed mismatch run of one bench (30 samples, typical)
+#   make bench BENCH=access CORNER=tt_1v80_27   any bench at one corner
+#   make signoff      signoff run on each configuration in signoff/ (what CI runs)
+#   make layout lvs / make shmoo    not built yet (signoff/pending lists them)
+CORNER  ?= tt_1v80_27
+BENCH   ?= senseamp
+SAMPLES ?= 30
+# each whole-macro ngspice run holds about 4.2 GB (the kit's binned models, copied for every
+# device): four at once fit the 24 GB machine
+JOBS    ?= 4
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+GENERATED := cells/decoder.sp cells/port_ctrl.sp cells/dpram_macro.sp benches/dut.sp \
+             benches/macro_stim.sp benches/macro_strobes.txt benches/access_stim.sp benches/access_strobes.txt benches/power_stim.sp benches/retention_stim.sp benches/wake_stim.sp benches/wake_strobes.txt
+
+.PHONY: all seq cells test sim mc bench signoff layout lvs shmoo clean
+all: seq cells
+
+seq:
+	$(MAKE) -C rtl netlist
+
+cells:
+	$(PYTHON) cells/gen/decoder.py
+	$(PYTHON) cells/gen/port_ctrl.py
+	$(PYTHON) cells/gen/macro.py
+	$(PYTHON) benches/gen_stimulus.py
+
+# The committed generated files must equal what their generators write now.
+check-generated: cells
+	git diff --exit-code -- $(GENERATED)
+
+test: all check-generated
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -C rtl seqbench
+
+sim: all
+	signoff sim signoff/dpram.toml macro --corner $(CORNER)
+
+mc: all
+	signoff sim signoff/dpram.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+bench: all
+	signoff sim signoff/dpram.toml $(BENCH) --corner $(CORNER)
+
+signoff: all
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
+
+layout lvs shmoo:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,138 @@
+// dpram_seq: always-on power-mode sequencer of the wearable-dpram macro (supply VDD).
+//
+// Sleep entry, three CLKA edges (DR7):
+//   e0, the edge that samples SLEEP=1 : READY_A = READY_B = 0 (port A's last access completes)
+//   e1                                : ISO_A/B = 1, WLCLAMP_A/B = 1
+//   e2                                : HDR_N = 11, FOOT_EN = 0 (clamp engages), ASLEEP = 1
+// Once e0 has sampled SLEEP=1 the entry runs to e2 whatever SLEEP does after it.
+// Wake (DR8):
+//   SLEEP low (clock-to-Q after a CLKA edge): FOOT_EN = 1 and header stage 0 on (HDR_N[0] = 0)
+//                                at once, through always-on gates, with no clock edge
+//   w0, next CLKA edge          : HDR_N = 00, ASLEEP = 0; wake flag into a two-flop CLKB synchroniser
+//   w0 + WAKE_CYCLES CLKA edges : port A released: WLCLAMP_A = 0, ISO_A = 0, READY_A = 1
+//   synchroniser output         : port B released in the CLKB domain: WLCLAMP_B = 0, ISO_B = 0,
+//                                 READY_B = 1 (at least one CLKB cycle after w0)
+//   An edge before port A's release that samples SLEEP=1 acts as e0, with port A kept isolated.
+// Reset (DR10): RST_N low forces the retention state at once, whatever SLEEP is; it is released
+// through two CLKA flops, and the macro leaves retention only by the ordinary wake above.
+// The synchroniser flops are cleared asynchronously while the CLKA-domain wake flag is low or RST_N
+// is low, so a 1 left in them by a sleep with CLKB stopped cannot release port B at w0.
+//
+// Every output comes straight from a flop, or (HDR_N0, FOOT_EN, READY_B) from one gate on flops and
+// the glitch-free SLEEP level. With DPRAM_SEQ_KIT_DRIVERS defined (synthesis), the outputs that
+// drive large loads go through sky130_fd_sc_hd buffers chosen here; in RTL simulation they are wires.
+module dpram_seq #(
+  parameter int WAKE_CYCLES = 1  // CLKA edges from w0 to port A's release, at least 1
+) (
+  input  logic       CLKA,
+  input  logic       CLKB,
+  input  logic       SLEEP,
+  input  logic       RST_N,
+  output logic [1:0] HDR_N,
+  output logic       FOOT_EN,
+  output logic       ISO_A,
+  output logic       ISO_B,
+  output logic       WLCLAMP_A,
+  output logic       WLCLAMP_B,
+  output logic       READY_A,
+  output logic       READY_B,
+  output logic       ASLEEP
+);
+  // ---- reset synchroniser, CLKA domain: asserts at once, releases on the second CLKA edge.
+  // D is RST_N itself (1 whenever the flop is not held reset), which saves a tie cell.
+  logic rst_q1, rst_a_n;
+  always_ff @(posedge CLKA or negedge RST_N)
+    if (!RST_N) {rst_a_n, rst_q1} <= 2'b00;
+    else        {rst_a_n, rst_q1} <= {rst_q1, RST_N};
+
+  // ---- CLKA-domain state: one flop per output function. The five states and their flops:
+  //           rdy_a hold_a off wake_a bok
+  //   ACTIVE    1     0     0    1     1    both ports released (port B once synchronised)
+  //   E0        0     0     0    1     0    after e0: READY low
+  //   E0H       0     1     0    1     0    after an e0 in WAKE: READY low, port A still held
+  //   E1        0     1     0    0     0    after e1: ISO and WLCLAMP on, synchroniser cleared
+  //   OFF       0     1     1    0     0    after e2 (and in reset): header and footer off, ASLEEP
+  //   WAKE      0     1     0    1     1    after w0: header on, port A waits WAKE_CYCLES edges
+  // bok is 1 exactly in ACTIVE and WAKE, and hold_a & !wake_a exactly in E1 and OFF, so the
+  // next-state equations below read straight off the table:
+  //   ACTIVE -SLEEP-> E0 -> E1 -> OFF -!SLEEP-> WAKE -(WAKE_CYCLES edges)-> ACTIVE,
+  //   and WAKE -SLEEP-> E0H -> E1 (an edge that samples SLEEP=1 before port A's release acts as
+  //   e0 but leaves port A isolated: it was never released).
+  logic rdy_a;   // READY_A
+  logic hold_a;  // ISO_A and WLCLAMP_A
+  logic off;     // header stage 1 off, footer off (with SLEEP), ASLEEP
+  logic wake_a;  // wake flag into the CLKB synchroniser; low clears it (and so holds port B)
+  logic bok;     // port B may be ready: gates READY_B, drops it at e0
+
+  // wake_done: port A is released on this edge if in WAKE (always, for WAKE_CYCLES = 1)
+  logic wake_done;
+  generate
+    if (WAKE_CYCLES > 1) begin : g_cnt
+      localparam int CW = $clog2(WAKE_CYCLES);
+      logic [CW-1:0] cnt;  // edges counted in WAKE
+      assign wake_done = (cnt == CW'(WAKE_CYCLES - 1));
+      always_ff @(posedge CLKA or negedge rst_a_n)
+        if (!rst_a_n)                 cnt <= '0;
+        else if (bok && hold_a)       cnt <= cnt + 1'b1;  // in WAKE
+        else                          cnt <= '0;
+    end else begin : g_nocnt
+      assign wake_done = 1'b1;
+    end
+  endgenerate
+
+  logic rdy_a_d, hold_a_d, off_d, wake_a_d, bok_d;
+  assign rdy_a_d  = bok && !SLEEP && (!hold_a || wake_done);            // stay / enter ACTIVE
+  assign hold_a_d = !bok || (hold_a && (SLEEP || !wake_done));          // held but in ACTIVE, E0
+  assign bok_d    = !SLEEP && (bok || off);                             // ACTIVE, WAKE, w0
+  assign wake_a_d = bok || (off && !SLEEP);                             // cleared at e1
+  assign off_d    = hold_a && !wake_a && (!off || SLEEP);               // set at e2, cleared at w0
+
+  always_ff @(posedge CLKA or negedge rst_a_n)
+    if (!rst_a_n) begin
+      // retention state (OFF)
+      rdy_a <= 1'b0; hold_a <= 1'b1; off <= 1'b1; wake_a <= 1'b0; bok <= 1'b0;
+    end else begin
+      rdy_a <= rdy_a_d; hold_a <= hold_a_d; off <= off_d; wake_a <= wake_a_d; bok <= bok_d;
+    end
+
+  // ---- CLKB synchroniser, cleared asynchronously while the wake flag or RST_N is low
+  logic sync_clr_n, sync_q1, rel_b;
+  assign sync_clr_n = wake_a && RST_N;
+  always_ff @(posedge CLKB or negedge sync_clr_n)
+    if (!sync_clr_n) {rel_b, sync_q1} <= 2'b00;
+    else             {rel_b, sync_q1} <= {sync_q1, wake_a};
+
+  // ---- outputs
+  // Header stage 0 and footer follow SLEEP's fall at once while the header is off; reset (rst_a_n
+  // low) holds both off whatever SLEEP is.
+  logic hdr0_n, hdr1_n, foot_on, hold_b, rdy_b;
+  assign hdr0_n  = off && (SLEEP || !rst_a_n);
+  assign foot_on = !hdr0_n;
+  assign hdr1_n  = off;
+  assign hold_b  = !rel_b;
+  assign rdy_b   = rel_b && bok;
+
+`ifdef DPRAM_SEQ_KIT_DRIVERS
+  // Output drivers, sized for their loads in the macro:
+  sky130_fd_sc_hd__buf_8 u_hdr1  (.A(hdr1_n),  .X(HDR_N[1]));   // header stage 1 gate, ~500 um pfet
+  sky130_fd_sc_hd__buf_4 u_hdr0  (.A(hdr0_n),  .X(HDR_N[0]));   // header stage 0 gate
+  sky130_fd_sc_hd__buf_8 u_foot  (.A(foot_on), .X(FOOT_EN));    // 16 footer gates
+  sky130_fd_sc_hd__buf_4 u_isoa  (.A(hold_a),  .X(ISO_A));      // port A control logic
+  sky130_fd_sc_hd__buf_4 u_isob  (.A(hold_b),  .X(ISO_B));      // port B control logic
+  sky130_fd_sc_hd__buf_4 u_clpa  (.A(hold_a),  .X(WLCLAMP_A));  // 16 wordline clamp gates
+  sky130_fd_sc_hd__buf_4 u_clpb  (.A(hold_b),  .X(WLCLAMP_B));  // 16 wordline clamp gates
+  sky130_fd_sc_hd__buf_2 u_rdya  (.A(rdy_a),   .X(READY_A));    // port A control and SoC
+  sky130_fd_sc_hd__buf_2 u_rdyb  (.A(rdy_b),   .X(READY_B));    // port B control and SoC
+  sky130_fd_sc_hd__buf_2 u_slp   (.A(off),     .X(ASLEEP));     // SoC
+`else
+  assign HDR_N     = {hdr1_n, hdr0_n};
+  assign FOOT_EN   = foot_on;
+  assign ISO_A     = hold_a;
+  assign ISO_B     = hold_b;
+  assign WLCLAMP_A = hold_a;
+  assign WLCLAMP_B = hold_b;
+  assign READY_A   = rdy_a;
+  assign READY_B   = rdy_b;
+  assign ASLEEP    = off;
+`endif
+endmodule

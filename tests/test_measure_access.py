@@ -1,0 +1,63 @@
+"""Tests of benches/measure_access.py, the access bench's post script."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure_access  # noqa: E402
+from check_reads import CheckError, read_strobes, read_wave  # noqa: E402
+
+STROBES = os.path.join(CASES, "access_strobes_case.txt")
+
+
+def figures(wave_name):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure_access.py"), STROBES,
+                        os.path.join(CASES, wave_name), "--vdd", "1.8"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return dict((k.strip(), float(v)) for k, v in (line.split("=") for line in r.stdout.splitlines()))
+
+
+def test_known_answer_port_a_slow():
+    f = figures("access_wave_a_slow.txt")
+    assert f["t_access_a_ns"] == pytest.approx(2.0, abs=0.01)
+    assert f["t_access_b_ns"] == pytest.approx(1.0, abs=0.01)
+    assert f["t_access_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_known_answer_port_b_slow_picks_b():
+    f = figures("access_wave_b_slow.txt")
+    assert f["t_access_a_ns"] == pytest.approx(1.0, abs=0.01)
+    assert f["t_access_b_ns"] == pytest.approx(2.0, abs=0.01)
+    assert f["t_access_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_wrong_bit_fails():
+    wave = read_wave(os.path.join(CASES, "access_wave_a_slow.txt"))
+    with pytest.raises(CheckError):
+        measure_access.access_times(wave, [(9e-9, "A", 0x0001, "bad")], 1.8)
+
+
+def test_read_with_no_change_fails():
+    wave = read_wave(os.path.join(CASES, "access_wave_a_slow.txt"))
+    for i in range(16):
+        wave[f"v(douta{i})"] = [0.0] * len(wave["time"])   # DOUTA already 0 before the edge
+    with pytest.raises(CheckError):
+        measure_access.access_times(wave, [(9e-9, "A", 0x0000, "no-change")], 1.8)
+
+
+def test_missing_file_fails(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure_access.py"), STROBES,
+                        str(tmp_path / "none.txt"), "--vdd", "1.8"], capture_output=True, text=True)
+    assert r.returncode != 0 and "t_access_ns" not in r.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(clka)\n0 0\n1e-9 x\n")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure_access.py"), STROBES,
+                        str(bad), "--vdd", "1.8"], capture_output=True, text=True)
+    assert r.returncode != 0 and "t_access_ns" not in r.stdout
