@@ -14,7 +14,7 @@ holdnm: hold noise margin in retention with the clamp engaged, one cell of a dpr
 *    current; where it crosses zero is the equilibrium that an unforced VGND settles at, printed as
 *    vgnd_mv; it must cross exactly once. (A plain operating point of the free VGND converged
 *    to a state with every cell lost in one of 20 samples at fs: a node that carries pA cannot
-*    steer Newton's method; docs/notes/array-05.)
+*    steer Newton's method; doc/notes/array-05.)
 * 2. VGND is then held at that value, a source behind a resistor that is 1e15 ohm until now and
 *    1 ohm after, since the uA that a forcing source pushes through an overdriven inverter would
 *    otherwise lift the high-impedance VGND.

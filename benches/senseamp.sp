@@ -16,7 +16,7 @@ senseamp: sense-amplifier input offset by a slow differential ramp under a clock
 *   port's SAE buffer, loaded with 130 fF for the other 15 sense amplifiers (tail and five reset
 *   pfet gates, about 8 fF each) and the SAE wire across 16 columns (60 um of m1, 12 fF).
 *   SAE stays high 1.1 ns: near balance the decision takes up to about 1 ns at ss_1v62_m20, and a
-*   0.5 ns pulse lost decisions there (docs/notes/column-02-sae-pulse.md).
+*   0.5 ns pulse lost decisions there (doc/notes/column-02-sae-pulse.md).
 * Ramp: the difference holds at -96 mV for 3 cycles, rises to +96 mV over 96 cycles, falls back
 *   over 96 cycles (2 mV a cycle) and holds 1 cycle. The span covers an offset of over 5 sigma even
 *   for a sense amplifier three times worse than this one, so that such a slip reads as a large

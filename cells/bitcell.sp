@@ -6,7 +6,7 @@
 *   VGND       virtual ground of the pull-down sources (footer and clamp, footer_seg)
 *   VSS        true ground: every nfet body and the wordline low level
 * Stored '1' means Q high. Inner nodes Q and QB (benches probe x...q, x...qb).
-* Sizes (scratch runs on the kit's models, figures in docs/notes/array-01-bitcell-sizing.md):
+* Sizes (scratch runs on the kit's models, figures in doc/notes/array-01-bitcell-sizing.md):
 *   pull-ups   pfet_01v8 0.42/0.25: they leak in retention with gate and source on VDD, out of
 *              the clamp's reach; at L=0.25 about 2.7 pA/um at ff, 70 C, 1.98 V against 32 nA/um
 *              at L=0.15 (DR11). Minimum width keeps them weak against the access devices, so the

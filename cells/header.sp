@@ -7,7 +7,7 @@
 * ordinary fingers.
 * Figures from a plain ngspice scratch deck (combined sky130.lib.spice; VVDD on 20 pF from 0 V; HDR_N0
 * and HDR_N1 from sky130_fd_sc_hd buf_4 and buf_8 as in dpram_seq, stage 1 switched 9.7 ns after
-* stage 0), see docs/notes/seq-03-header-sizing.md:
+* stage 0), see doc/notes/seq-03-header-sizing.md:
 *   stage 0 peak current into VVDD = 0      8.5 mA at ff_1v98_70 (limit 10 mA)
 *   droop at 3 mA, both stages on            37 mV at ss_1v62_m20 (budget 50 mV)
 *   off-current, VVDD at 0 V                 about 0.1 nA at ff_1v98_70 (budget 10 nA)

@@ -9,11 +9,11 @@
 * cross-coupled pairs regenerate, and the low latch node sets the SR latch (XA low -> OUT = 1).
 * The SR latch is a NOR latch behind two inverters, not a NAND latch on XA/XB: a NAND's input
 * capacitance depends on its other input (the stored state), which loaded XA and XB unequally and
-* gave a data-dependent offset in the first cut (docs/notes/column-01-sa-memory.md).
+* gave a data-dependent offset in the first cut (doc/notes/column-01-sa-memory.md).
 * Sizes (offset figures from gate-shift runs of benches/senseamp.sp, scratch, nominal models):
 *   input pair  12/0.3 nfet_01v8: kit Vth mismatch 3.36 mV*um/sqrt(WL) a device (times the kit's
 *               short-channel factor, 1.19 here): 2.97 mV sigma for the pair.
-*   latch nfets 6/0.25 (docs/notes/column-03-latch-offset.md): at a common mode 0.1 V below
+*   latch nfets 6/0.25 (doc/notes/column-03-latch-offset.md): at a common mode 0.1 V below
 *               VVDD the input pair leaves saturation about when these turn on, so their
 *               mismatch reaches the input divided by only 1.8 (tt, ff) to 2.8 (ss): 4.9 mV
 *               sigma for the pair, about 2.7 mV at the input (4.0-4.6 mV in all). A wider,
@@ -28,7 +28,7 @@
 *   ff_1v98_70, 0.50 ns sf_1v62_m20, 0.58 ns fs_1v62_70. SAE must stay high >= 1 ns at ss.
 * Matched devices (input pair, latch pairs, reset pairs, inverters) are separate instances, since
 * m= copies share one mismatch draw. Every pfet body is on VVDD: the port list has no always-on
-* supply (see docs/notes/column-00-design.md). 24 transistors.
+* supply (see doc/notes/column-00-design.md). 24 transistors.
 * Wire loads: 0.5 fF on each latch node and input-pair drain (in-cell li/m1, estimated; equal on
 * both sides so that they add no offset).
 .subckt sense_amp INP INN SAE OUT OUTB VVDD VSS

@@ -41,7 +41,7 @@ Runs named below:
   no row judges the bench (the figures are printed, not judged). These runs were made before the two
   changes named under [S2].
 - **[S2]** figures after two changes to the post scripts and benches: the wake post script's start of
-  timing (docs/notes/benches-04) and the senseamp bench's wider ramp (docs/notes/benches-05). The
+  timing (doc/notes/benches-04) and the senseamp bench's wider ramp (doc/notes/benches-05). The
   wake figures at the corners that no row judges are re-measured with the changed script from the
   [S] waveforms.
 
@@ -116,5 +116,5 @@ every part not built yet. The project writes no check of its own for what `signo
   `*_stim.sp`, `*_strobes.txt` and `dut.sp` files) and the post scripts that measure from the
   waveforms (`check_reads.py`, `measure_access.py`, `measure_wake.py`), with their tests in `tests/`.
 - `signoff/`: configuration, locked-limits copy, pending list. `tests/faults/`: the planted fault.
-- `docs/review.md`: the design review's findings and where each fix is shown; `docs/notes/`: one
+- `doc/review.md`: the design review's findings and where each fix is shown; `doc/notes/`: one
   note a design failure met on the way, and one a block on its design.

@@ -27,7 +27,7 @@ clock-low phase; it takes about 2 ns at tt (scratch run, two columns).
 - port_ctrl: `CLK CS WE A0..A3 DIN0..DIN15 ISO TDONE RWL AL0..AL3 PDEN WLEN WEN PCH_N SAE D0..D15
   VVDD VDD VSS`. READY is not needed inside: ISO holds the port idle.
 - The column cells (sense_amp, precharge, write_driver, dout_latch) keep the table's pin lists, so
-  their pfets' n-wells sit on VVDD, not VDD (docs/notes/column-00-design.md): open for layout.
+  their pfets' n-wells sit on VVDD, not VDD (doc/notes/column-00-design.md): open for layout.
 
 ## Sizes
 Gates at minimum size on nfet_01v8_lvt and pfet_01v8 unless a comment in the netlist gives a load:

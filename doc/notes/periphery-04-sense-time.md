@@ -1,6 +1,6 @@
 # periphery-04: SAE too short for the sense amplifier at ss
 
-**Seen:** the sense amplifier's own bench work (docs/notes/column-02-sae-pulse.md) found that it
+**Seen:** the sense amplifier's own bench work (doc/notes/column-02-sae-pulse.md) found that it
 loses decisions near balance with a 0.5 ns SAE pulse, and needs SAE high for at least 1 ns at
 ss_1v62_m20. The first port_ctrl held SAE for about 0.5 ns at tt (END delayed by three minimum
 inverters).

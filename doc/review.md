@@ -18,11 +18,11 @@ the second review of the plan.
 | DR8 port B first read late or metastable | two-flop CLKB synchroniser, cleared while the CLKA flag is low | seqbench (CLKB stepped, CLKB stopped through sleep); wake bench steps CLKB over four phases and prints the later port | wake row |
 | DR9 benches never reach retention | wake bench starts from the bounding state by .ic (uic), VGND and the cells' low nodes at 0.3 V, at or above holdnm's clamp equilibrium at every corner (202 tt, 260 ss, 199 ff, 213 sf, 298 fs mV, `signoff sim ... holdnm --samples 0`); retention bench prints i_ret only when C*dV/dt on VVDD and VGND is under 2% | retention and wake benches | see the wakeup and retention rows in the README; one VGND start for all corners, above the equilibrium where it is lower |
 | DR10 reset straight to awake | reset forces the retention state, left only by the ordinary wake | seqbench resets in every state; every macro run starts with RST_N low over a preset pattern, and pulses RST_N low for 3 ns in retention after sleep entry (cycle 118); every row is read back on both ports after the wake that follows | as DR1 (row function at every corner) |
-| DR11 short pull-ups leak | bitcell pull-ups 0.42/0.25 | DC run of one cell at ff_1v98_70 (docs/notes/array-03: 87 pA a cell, scratch); retention bench | retention row |
-| DR12 header droop against leakage | header pfet_01v8 L = 0.25: stage 0 60 um, stage 1 480 um | power bench prints vvdd_droop_mv (VDD less the lowest VVDD) and vvdd_mean_droop_mv over 8 cycles of both ports' traffic; scratch decks in docs/notes/seq-03 (37.5 mV at 3 mA DC, ss_1v62_m20; 0.105 nA off at ff_1v98_70) | the mean droop is 7.3 mV at ss_1v62_m20, but the lowest VVDD dips 82 mV below VDD, over the 50 mV budget (docs/notes/benches-03-vvdd-dip.md): pending (dr12_header_droop) |
+| DR11 short pull-ups leak | bitcell pull-ups 0.42/0.25 | DC run of one cell at ff_1v98_70 (doc/notes/array-03: 87 pA a cell, scratch); retention bench | retention row |
+| DR12 header droop against leakage | header pfet_01v8 L = 0.25: stage 0 60 um, stage 1 480 um | power bench prints vvdd_droop_mv (VDD less the lowest VVDD) and vvdd_mean_droop_mv over 8 cycles of both ports' traffic; scratch decks in doc/notes/seq-03 (37.5 mV at 3 mA DC, ss_1v62_m20; 0.105 nA off at ff_1v98_70) | the mean droop is 7.3 mV at ss_1v62_m20, but the lowest VVDD dips 82 mV below VDD, over the 50 mV budget (doc/notes/benches-03-vvdd-dip.md): pending (dr12_header_droop) |
 | DR13 wake, decap and rush | about 8.5 pF of decap on VVDD in dpram_macro, with the periphery under the 25 pF bound | wake bench prints vvdd_release_pct, i_wake_peak_ma (supply current from SLEEP's fall to the first READY, before any read) and i_supply_peak_ma (reads included), at every corner | t_wake_ns 42.3 ns and VVDD at release 99.5% at ss_1v62_m20; the rush peaks at 10.34 mA at ff_1v98_70, over the 10 mA budget: pending (dr13_wake_rush) |
 | DR14 model's C_BL and t_SAE | not built (the error model) | none yet | pending: error_model |
-| DR15 CI over its time | benches as planned | CI's run time, printed by .ci/run | the macro bench takes about 30 minutes a corner on this machine, six times its 5-minute budget (docs/notes/benches-02-macro-cost.md) |
+| DR15 CI over its time | benches as planned | CI's run time, printed by .ci/run | the macro bench takes about 30 minutes a corner on this machine, six times its 5-minute budget (doc/notes/benches-02-macro-cost.md) |
 
 ## Second review of the plan (cases found by reading)
 
