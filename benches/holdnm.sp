@@ -1,45 +1,12 @@
-holdnm: hold noise margin in retention with the clamp engaged, one cell of a dpram_slice
-* Prints hnm_mv, the hold static noise margin (side of the largest square in the smaller lobe of
-* the butterfly) of cell XR7 inside a dpram_slice in retention, and vgnd_mv, the clamp equilibrium
-* of VGND at which the margin is taken.
-* Retention state: VDD on; VVDD (periphery supply) at 0, as the header leaves it (the header and
-* its leakage are the macro's business); FOOT_EN = 0, so the footer is off and the clamp holds
-* VGND; every wordline low; both ports' precharge enables, write enables and data low, as the
-* isolated port_ctrl on a collapsed VVDD leaves them, so the bitlines sit where the precharge
-* devices (on VVDD = 0) and the write drivers let the cells' leakage hold them. The stored data are
-* a checkerboard down the column (odd rows store '1'), set by .nodeset, and every cell is checked.
-* 1. Clamp equilibrium. VGND is forced through 1 ohm by a source that ramps from 0 to VDD/2 over
-*    1 s (a transient of 100 steps, static for the leakage: C dV/dt is under 0.1 pA). The current
-*    that source takes is the column's leakage into VGND less the clamp's and the off footer's
-*    current; where it crosses zero is the equilibrium that an unforced VGND settles at, printed as
-*    vgnd_mv; it must cross exactly once. (A plain operating point of the free VGND converged
-*    to a state with every cell lost in one of 20 samples at fs: a node that carries pA cannot
-*    steer Newton's method; doc/notes/array-05.)
-* 2. VGND is then held at that value, a source behind a resistor that is 1e15 ohm until now and
-*    1 ohm after, since the uA that a forcing source pushes through an overdriven inverter would
-*    otherwise lift the high-impedance VGND.
-* 3. The butterfly of XR7 in place, as in readnm: Q forced 0 -> VDD (curve A, QB read), then QB
-*    forced VDD -> 0 (curve B, Q read), each through its own switched resistor; in w = Q - QB,
-*    z = Q + QB the margin is min(max d, max -d)/2 with d = zA(w) - zB(w).
-*    Each curve is traced by a transient run of a 1 ms ramp (500 steps), not a DC sweep: under
-*    the HSPICE compatibility mode that signoff runs ngspice in (ngbehavior=hsa), a DC sweep of
-*    this slice took about 50 Newton iterations a point (70 s a run, against 3 s without that
-*    mode), a transient about 1.5 a step. A 10 us ramp lagged in the high-gain part of the curves
-*    at -20 C (26 mV in z, 15 mV off the margin at sf); at 1 ms the margin is within 2 mV of the
-*    DC sweep's at sf, ss and tt (scratch runs, nominal).
-* ngspice's gmin (1 pS across each junction) is left at its default: at -20 C it carries more than
-*    the devices' own leakage and lifts VGND by 5 to 30 mV (scratch runs), which is pessimistic
-*    for the hold margin.
-* Every check below must pass, or nothing is printed.
+Hold noise margin bench
 
 VDD VDD 0 {vdd}
 * the periphery supply, off in retention
 VVVDD VVDD 0 0
 
-* control inputs at their retention levels: a static PWL source through sky130_fd_sc_hd buffers.
-* In retention every wordline of a port is low, so one buffer holds a port's 16 wordlines (a DC
-* bench; fewer buffers keep the mismatch run's parse time down); likewise one buffer for both
-* sense enables, both precharge enables, both write enables and both data inputs.
+* controls at their retention levels
+* One buffer drives all 16 wordlines of a port, and one each the paired enables and data, because
+* this is a DC bench and fewer buffers keep the mismatch run's parse time down.
 VLO LO 0 pwl(0 0 1u 0)
 XBWLA  LO 0 0 VDD VDD WLA sky130_fd_sc_hd__buf_2
 XBWLB  LO 0 0 VDD VDD WLB sky130_fd_sc_hd__buf_2
@@ -49,13 +16,13 @@ XBPCH  LO 0 0 VDD VDD PCHN sky130_fd_sc_hd__buf_2
 XBWEN  LO 0 0 VDD VDD WEN sky130_fd_sc_hd__buf_2
 XBD    LO 0 0 VDD VDD D sky130_fd_sc_hd__buf_2
 
-* the column under test, with its bitlines' precharge and write drivers (outside the slice)
+* column under test, with its precharge and write drivers
 XS WLA WLA WLA WLA WLA WLA WLA WLA WLA WLA WLA WLA WLA WLA WLA WLA WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB WLB BLA BLBA BLB BLBB SAE SAE QA QAB QB QBB FOOT_EN VDD VVDD VGND 0 dpram_slice
 XPCA BLA BLBA PCHN VVDD precharge
 XPCB BLB BLBB PCHN VVDD precharge
 XWDA BLA BLBA D WEN VVDD 0 write_driver
 XWDB BLB BLBB D WEN VVDD 0 write_driver
-* the sense amplifiers' outputs drive a buffer and 10 fF each, as the dout latch would
+* sense amplifier loads
 XLQA  QA  0 0 VDD VDD LQA  sky130_fd_sc_hd__buf_2
 XLQAB QAB 0 0 VDD VDD LQAB sky130_fd_sc_hd__buf_2
 XLQB  QB  0 0 VDD VDD LQB  sky130_fd_sc_hd__buf_2
@@ -65,9 +32,7 @@ CLQAB LQAB 0 10f
 CLQB  LQB  0 10f
 CLQBB LQBB 0 10f
 
-* instruments. VGND: the equilibrium search ramp (VFS through RFS, on first) and the hold source
-* (VFG through RFG). Storage nodes of XR7: ramps of 1 ms after 2 us of settling (VFQ, VFQB),
-* open until their curve.
+* VGND search ramp and hold source, XR7 forcing ramps
 VFS FS 0 pwl(0 0 1 {vdd/2})
 RFS FS VGND 1
 VFG FG 0 0
@@ -77,11 +42,10 @@ RFQ FQ xs.xr7.q 1e15
 VFQB FQB 0 pwl(0 {vdd} 2u {vdd} 1.002m 0)
 RFQB FQB xs.xr7.qb 1e15
 
-* stored data: checkerboard down the column, odd rows '1'. The .nodeset guides each operating
-* point; the .ic holds the 15 cells not under test at their data while each transient's initial
-* operating point is found (gmin stepping dropped the .nodeset states of all 15 in one sample at
-* sf, and three at ss), and lets them go at t = 0: their low nodes, held at 0, rise to VGND within
-* ns, so the curves are taken only after the first 2 us.
+* checkerboard, odd rows 1
+* The .ic holds the 15 other cells while each transient's initial point is found, because gmin
+* stepping dropped their .nodeset states in some samples at sf and ss. Their low nodes then rise to
+* VGND within ns, so the curves are taken only after the first 2 us.
 .nodeset
 + v(xs.xr0.q)=0 v(xs.xr0.qb)={vdd}
 + v(xs.xr1.q)={vdd} v(xs.xr1.qb)=0

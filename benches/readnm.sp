@@ -1,28 +1,4 @@
-readnm: read static noise margin of one bitcell, both ports' wordlines on, bitlines at VDD
-* Prints rnm_mv: the side of the largest square that fits in the smaller lobe of the butterfly,
-* with WLA and WLB high and all four bitlines held at VDD (a read on both ports of one row, the
-* worst case for the cell's low node). The cell's ground is its column's footer segment, on; the
-* operating point of the two-port read sets VGND (the footer's rise), and VGND is held there
-* while the curves are traced (see below).
-* The loop cannot be cut without changing the cell, so each inverter is measured in place: a
-* source forces one storage node through the hierarchical name x1.q (or x1.qb) while the other
-* node is read. Each forcing source reaches its node through a resistor of 1 ohm while it forces
-* and 1e15 ohm while it must be open (alter between the runs). Each curve is traced by a transient
-* run of a 1 ms ramp (500 steps), not a DC sweep: under the HSPICE compatibility mode that signoff
-* runs ngspice in (ngbehavior=hsa) DC sweeps took 5 to 10 times the Newton iterations of a
-* transient. The ramp is static for the cell: within 0.2 mV of the DC sweep's margin (scratch
-* runs, nominal, tt, ff, sf).
-*   curve A: Q forced 0 -> VDD, QB = fA(Q)   (inverter PU2/PD2 with its two access devices)
-*   curve B: QB forced VDD -> 0, Q = fB(QB)  (inverter PU1/PD1 with its two access devices)
-* Margin (Seevinck's rotation): in w = Q - QB and z = Q + QB each curve is single-valued in w and
-* w rises along both ramps. d(w) = zA(w) - zB(w) is positive in one lobe and negative in the
-* other; the largest square in a lobe has side max|d|/2, and rnm = min(max d, max -d)/2. A
-* monostable sample gives a negative figure, which is what it is. Every check below must pass, or
-* nothing is printed.
-* The bitlines are held by one sky130_fd_sc_hd__buf_16 each. In the read itself its pull-up sags by
-* a few tens of mV; while a forced node is at 0 (both ports' access devices on full) by up to 57 mV
-* at ff and 84 mV at sf. With ideal bitlines the margin was 1.2 mV lower at ff and sf (scratch
-* run), which this figure does not include.
+Read noise margin bench
 
 VDD VDD 0 {vdd}
 
@@ -42,16 +18,14 @@ XBFE FEIN 0 0 VDD VDD FOOT_EN sky130_fd_sc_hd__buf_2
 X1 BLA BLBA BLB BLBB WLA WLB VDD VGND 0 bitcell
 XF VGND FOOT_EN 0 footer_seg
 
-* forcing instruments on the storage nodes (open during the operating point), and on VGND: during
-* the ramps VGND is held at its value in the two-port read, since the current that a forcing
-* source pushes through the overdriven inverter would otherwise lift VGND, which no read does
+* forcing sources, open during the operating point
 VFQ FQ 0 pwl(0 0 1m {vdd})
 RFQ FQ x1.q 1e15
 VFQB FQB 0 pwl(0 {vdd} 1m 0)
 RFQB FQB x1.qb 1e15
 VFG FG 0 0
 RFG FG VGND 1e15
-* the operating point reads a stored '1'
+* stored 1
 .nodeset v(x1.q)={vdd} v(x1.qb)=0
 
 * no print-out of the initial transient solution
