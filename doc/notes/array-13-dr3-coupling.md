@@ -27,5 +27,6 @@ extracted slice.
 Note that port B's pair already differs by about 6 mV when its precharge lets go (ss): BLB and BLBB
 carry unequal wire loads in the track order (BLBB faces the shield, BLB the neighbouring column,
 which this one-column bench leaves out), so the precharge devices' turn-off charge moves them
-unequally. That is an offset of the read pair, not coupling from port A, and the macro's mirrored
-neighbour restores most of the balance. It is not in the figure above.
+unequally. That is an offset of the read pair, not coupling from port A, and it is not in the
+figure above. In the macro the neighbouring column adds 2.2 fF to BLB, close to the 2.4 fF that
+BLBB has to the shield; the release offset was not measured there.
