@@ -1,11 +1,4 @@
-"""Stimulus for the whole-macro decks: a cycle program turned into PWL sources behind
-sky130_fd_sc_hd buffers, the .ic of the stored pattern, and the list of read strobes.
-
-Every input is launched at a clock edge + 0.3 ns with 100 ps edges, as a SoC flop would launch it
-(architecture, Benches), and reaches the macro through a buffer; clocks through sky130_fd_sc_hd__buf_4,
-the rest through sky130_fd_sc_hd__buf_2. Each access is (port, cycle, op, row, word); a read is
-strobed 8 ns after its clock edge.
-"""
+"""Cycle programs of the whole-macro benches."""
 
 N = 16
 PERIOD = 10.0     # ns, 100 MHz on both ports
@@ -14,33 +7,38 @@ EDGE = 0.1        # ns, input rise and fall
 STROBE = 8.0      # ns after a read's clock edge
 
 
+class ProgramError(ValueError):
+    pass
+
+
 class Program:
     def __init__(self, cycles, clkb_offsets, clkb_stopped=()):
         self.cycles = cycles
-        self.clkb_offsets = clkb_offsets      # per cycle, ns; CLKB edge = CLKA edge + offset
+        self.clkb_offsets = clkb_offsets       # ns, CLKB edge less CLKA edge, by cycle modulo
         self.clkb_stopped = set(clkb_stopped)  # cycles without a CLKB edge
         self.ops = []                          # (port, cycle, op, row, word)
         self.sleep = []                        # (cycle whose edge launches it, level)
         self.rst_release_ns = 5.0
-        self.rst_pulses = []                    # (t_low_ns, t_high_ns): RST_N pulsed low later
-        self.sleep_initial = 0                  # SLEEP's level at the start
+        self.rst_pulses = []                   # (t_low_ns, t_high_ns)
+        self.sleep_initial = 0
 
     def edge(self, port, k):
         t = PERIOD * (k + 1)
         return t + (self.clkb_offsets[k % len(self.clkb_offsets)] if port == "B" else 0.0)
 
-    def write(self, port, k, row, word):
-        self.ops.append((port, k, "w", row, word))
+    def write(self, port, k, row, word, ignored=False):
+        # An ignored write is driven on the pins while READY is low and must change nothing.
+        self.ops.append((port, k, "w-" if ignored else "w", row, word))
 
     def read(self, port, k, row, check=True):
         self.ops.append((port, k, "r" if check else "r-", row, None))
 
 
 def pwl(name, changes, initial, shift=None):
-    """changes: [(t_ns, level)] in time order; 100 ps edges; returns a PWL source line. With shift
-    (a .param name), every time but the first is written as an expression t + shift."""
+    """A PWL source from [(t_ns, level)]; with shift (a .param), every time but 0 is t + shift."""
+    # keep the last of several changes at one instant
     last = {}
-    for t, v in changes:            # several changes at one instant: the last one stands
+    for t, v in changes:
         last[round(t, 6)] = v
     pts = [(0.0, initial)]
     level = initial
@@ -57,11 +55,36 @@ def pwl(name, changes, initial, shift=None):
     return f"V{name} {name}_SRC 0 PWL(\n+ " + "\n+ ".join(rows) + ")"
 
 
+def check_program(prog):
+    """Raises ProgramError for an access that the datasheet leaves undefined or the bench can't drive."""
+    seen = {}
+    for port, k, op, row, word in prog.ops:
+        where = f"{port}{k}{op}{row}"
+        if port not in ("A", "B") or op not in ("w", "w-", "r", "r-"):
+            raise ProgramError(f"{where}: unknown port or operation")
+        if not 0 <= k < prog.cycles or not 0 <= row < N:
+            raise ProgramError(f"{where}: cycle or row out of range")
+        if op.startswith("w") and not (isinstance(word, int) and 0 <= word < 1 << N):
+            raise ProgramError(f"{where}: word {word!r} is not {N} bits")
+        if port == "B" and k in prog.clkb_stopped:
+            raise ProgramError(f"{where}: CLKB is stopped in cycle {k}")
+        if (port, k) in seen:
+            raise ProgramError(f"{where}: port {port} already has an access in cycle {k}")
+        seen[(port, k)] = (op, row)
+    for (port, k), (op, row) in seen.items():
+        other = seen.get(("B" if port == "A" else "A", k))
+        if other is None or other[1] != row:
+            continue
+        if op == "w" and other[0] == "w":
+            raise ProgramError(f"{port}{k}: both ports write row {row} in one cycle")
+        if op == "r" and other[0] == "w":
+            raise ProgramError(f"{port}{k}r{row}: checked read of a row the other port writes")
+
+
 def expected_reads(prog, mem):
-    """Runs the program over a model of the memory; returns strobes (t_ns, port, word, label).
-    Writes take effect at their edge, in edge order; a read of a row that the other port writes at
-    the same cycle is undefined and carries check=False ('r-')."""
-    events = sorted(prog.ops, key=lambda o: (prog.edge(o[0], o[1]), o[2] != "w"))
+    """Strobes (t_ns, port, word, label) of the checked reads, from a model of the memory."""
+    check_program(prog)
+    events = sorted(prog.ops, key=lambda o: (prog.edge(o[0], o[1]), not o[2].startswith("w")))
     strobes = []
     for port, k, op, row, word in events:
         if op == "w":
@@ -72,8 +95,7 @@ def expected_reads(prog, mem):
 
 
 def sources(prog, shift_b=None):
-    """PWL sources and buffers for every input. With shift_b (a .param name), port B's clock and
-    inputs are all moved by that parameter, so one deck can step CLKB's phase by alterparam."""
+    """PWL sources and input buffers; shift_b (a .param) moves port B's clock and inputs."""
     lines = []
     sig = {}
 
@@ -88,26 +110,30 @@ def sources(prog, shift_b=None):
             t = prog.edge(port, k)
             put(f"CLK{port}", t, 1)
             put(f"CLK{port}", t + PERIOD / 2, 0)
-    # accesses: launched at the previous edge of the same port + LAUNCH, held one cycle
-    for port, k, op, row, word in prog.ops:
+    # accesses, launched after the port's previous edge and held a cycle
+    # Take them in edge order: a release and the next access's launch share an instant, and the
+    # later entry must be the launch, or CS falls and the access is lost.
+    for port, k, op, row, word in sorted(prog.ops, key=lambda o: prog.edge(o[0], o[1])):
         t0 = prog.edge(port, k - 1) + LAUNCH
         t1 = prog.edge(port, k) + LAUNCH
         put(f"CS{port}", t0, 1)
         put(f"CS{port}", t1, 0)
-        if op == "w":
+        if op.startswith("w"):
             put(f"WE{port}", t0, 1)
             put(f"WE{port}", t1, 0)
         for i in range(4):
             put(f"ADDR{port}{i}", t0, (row >> i) & 1)
-        if op == "w":
+        if op.startswith("w"):
             for i in range(N):
                 put(f"DIN{port}{i}", t0, (word >> i) & 1)
+    # sleep and reset
     for k, level in prog.sleep:
         put("SLEEP", prog.edge("A", k) + LAUNCH, level)
     put("RST_N", prog.rst_release_ns, 1)
     for t_low, t_high in prog.rst_pulses:
         put("RST_N", t_low, 0)
         put("RST_N", t_high, 1)
+    # one source and buffer a pin
     names = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB", "SLEEP", "RST_N"]
              + [f"ADDR{p}{i}" for p in "AB" for i in range(4)]
              + [f"DIN{p}{i}" for p in "AB" for i in range(N)])
@@ -122,10 +148,9 @@ def sources(prog, shift_b=None):
 
 
 def cell_ic(mem, vdd_expr="{vdd}", high_only=False, top="xdut", low_expr="0"):
-    """.ic of the stored pattern: bit c of word r in column c, row r (Q high for a 1). With
-    high_only, only each cell's high node is set: its low node then settles at VGND through its own
-    pull-down, so that an operating point leaves VGND free to find the clamp's equilibrium. low_expr
-    is the low node's start (VGND's, in retention)."""
+    """.ic of the stored words, bit c of word r in column c, row r (Q high for a 1)."""
+    # With high_only the low node is left to settle at VGND, so an operating point can find the
+    # clamp's equilibrium.
     out = []
     for r in range(N):
         for c in range(N):
