@@ -1,17 +1,10 @@
-"""Post script of the whole-macro benches: compares DOUT at each read strobe with the word expected.
-
-Usage: python3 benches/check_reads.py STROBES WAVE [--vdd V]
-  STROBES  lines "t_ns port word_hex label" (written by the bench's generator)
-  WAVE     the deck's `wrdata` of time and DOUTA0..15, DOUTB0..15 (one time column, with names)
-A bit reads 1 above 0.7 VDD and 0 below 0.3 VDD; in between it is wrong whatever was expected.
-Prints "bit_errors = N" and "bits_checked = M". Exits non-zero, printing no figure, when a file is
-missing or garbled, a column is missing, or a strobe lies outside the simulated time.
-"""
+"""Bit errors at the read strobes of a whole-macro bench."""
 import bisect
 import os
 import sys
 
 BITS = 16
+USAGE = "usage: python3 benches/check_reads.py STROBES WAVE [--vdd V]"
 
 
 class CheckError(Exception):
@@ -101,7 +94,7 @@ def count_errors(wave, strobes, vdd):
 
 
 def split_vdd(argv):
-    """The arguments without `--vdd V`, and V (from the option, else $SIGNOFF_VDD, else None)."""
+    """The arguments without --vdd V, and V (else $SIGNOFF_VDD, else None)."""
     args = list(argv)
     vdd = os.environ.get("SIGNOFF_VDD")
     if "--vdd" in args:
@@ -116,7 +109,7 @@ def split_vdd(argv):
 def main(argv):
     args, vdd = split_vdd(argv)
     if len(args) != 2 or vdd is None:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         vdd = float(vdd)

@@ -1,41 +1,4 @@
-"""Generates the whole-macro benches' shared parts and stimuli; the files are committed with this
-generator (edit this, not them):
-  benches/dut.sp                 the macro instance, its bench supplies and the DOUT loads
-  benches/macro_stim.sp, benches/macro_strobes.txt      the macro bench (below)
-  benches/access_stim.sp, benches/access_strobes.txt    the access bench
-  benches/power_stim.sp          the power bench
-  benches/retention_stim.sp      the retention bench
-  benches/wake_stim.sp, benches/wake_strobes.txt        the wake bench
-
-Every run starts in retention (RST_N low, cells preset by .ic, VVDD from the operating point with the
-header off) and wakes by the ordinary sequence: RST_N releases at 5 ns with SLEEP low; the reset
-synchroniser passes at CLKA edges 0 and 1, w0 is edge 2, port A is released at edge 3 and port B
-after two CLKB edges; the first access of either port is at edge 6.
-
-The macro bench, in CLKA cycles (edge k at 10(k+1) ns):
-  0-5    wake from retention; the cells are preset to word r = 1<<r in row r (every address holds
-         a different word, so an address fault shows).
-  6-21   A reads row r while B reads row r+5: the preset pattern, through both ports.
-  22-37  A writes the checkerboard, row r at cycle 22+r, while B reads the row A wrote the cycle
-         before (DR3: writes beside reads, CLKB stepped 0, +-0.3, +-0.6, +-1 ns against CLKA).
-  38-45  both ports read the same row, rows 0-7.
-  46-61  B writes the inverse checkerboard while A reads the row B wrote the cycle before.
-  62-65  collisions: A writes a row that B reads in the same cycle, twice at two CLKB phases, then
-         the ports exchanged; the colliding reads are not checked, the words are read back later.
-  66-81  A writes word 1<<r into row r (second review, case 3: an address or data-bit fault shows
-         only with a distinct word in every row, written through the port); B reads back the four
-         collision rows, then rows that A has not rewritten yet.
-  82-97  both ports read all 16 one-hot words after all of A's writes (A row r, B row r+8).
-  98-113 B writes the complement ~(1<<r) into row r while A reads the row B wrote the cycle before.
-  114-115 A reads rows 15 and 0; CLKB stops (port B idle a cycle before SLEEP rises).
-  116    edge e0 samples SLEEP=1; A writes row 7 on that edge (DR7).
-  117-120 entry (ISO/WLCLAMP, then header and footer off, ASLEEP) and retention; RST_N is pulsed
-         low for 3 ns after edge 118, in retention (DR10: reset keeps the retention state, is
-         released through two CLKA flops, and the wake that follows is the ordinary one).
-  120    SLEEP falls after edge 120; w0 = 121; port A released at 122; CLKB restarts at 122.
-  124-139 A reads rows 0-15 while B reads rows 15-0: B's complement words after all its writes and
-         after the sleep and wake, through both ports.
-"""
+"""Writes the whole-macro benches' stimuli, strobes and device under test."""
 import os
 import random
 import sys
@@ -45,64 +8,86 @@ from stimulus import Program, N, expected_reads, sources, cell_ic, write_strobes
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CB = [0x5555 if r % 2 == 0 else 0xAAAA for r in range(N)]
-COLLIDE = {2: 0x1234, 5: 0xBEEF, 9: 0x0F0F, 12: 0xF00D}
-SLEEP_WORD = 0xC3A5
-CYCLES = 141
 
+# macro bench: the checkerboard with its diagonal inverted on A, its complement on B
+MACRO_PRESET = [1 << r for r in range(N)]
+WORD_A = [CB[r] ^ (1 << r) for r in range(N)]
+WORD_B = [w ^ 0xFFFF for w in WORD_A]
+CLKB_STEPS = [0.0, 0.3, -0.3, 0.6, -0.6, 1.0, -1.0]
+B_WRITE_ORDER = [14, 13, 12, 11, 10, 9, 8, 7, 15, 6, 5, 4, 3, 2, 1, 0]
+COLLIDE_A = (27, 35)    # cycles in which B reads the row A writes, CLKB -1.0 and 0 ns
+COLLIDE_B = (7, 15)     # B's writes in cycles 44 and 52 that A reads, CLKB -0.3 and +0.3 ns
+SLEEP_EDGE = 55
+E0_ROW, E1_ROW = 6, 9
+MACRO_CYCLES = 79
 
-def program():
-    offsets = [0.0, 0.3, -0.3, 0.6, -0.6, 1.0, -1.0]
-    p = Program(CYCLES, offsets, clkb_stopped=range(114, 122))
-    for r in range(N):
-        p.read("A", 6 + r, r)
-        p.read("B", 6 + r, (r + 5) % N)
-    for r in range(N):
-        p.write("A", 22 + r, r, CB[r])
-        if r:
-            p.read("B", 22 + r, r - 1)
-    for r in range(8):
-        p.read("A", 38 + r, r)
-        p.read("B", 38 + r, r)
-    for r in range(N):
-        p.write("B", 46 + r, r, CB[r] ^ 0xFFFF)
-        if r:
-            p.read("A", 46 + r, r - 1)
-    (ra, rb, rc, rd) = COLLIDE
-    p.write("A", 62, ra, COLLIDE[ra]); p.read("B", 62, ra, check=False)
-    p.write("A", 63, rb, COLLIDE[rb]); p.read("B", 63, rb, check=False)
-    p.write("B", 64, rc, COLLIDE[rc]); p.read("A", 64, rc, check=False)
-    p.write("B", 65, rd, COLLIDE[rd]); p.read("A", 65, rd, check=False)
-    b_rows = [ra, rb, rc, rd] + [r + 1 for r in range(4, N - 1)] + [0]
-    for r in range(N):
-        p.write("A", 66 + r, r, 1 << r)
-        p.read("B", 66 + r, b_rows[r])
-    for r in range(N):
-        p.read("A", 82 + r, r)
-        p.read("B", 82 + r, (r + 8) % N)
-    for r in range(N):
-        p.write("B", 98 + r, r, (1 << r) ^ 0xFFFF)
-        if r:
-            p.read("A", 98 + r, r - 1)
-    p.read("A", 114, N - 1)
-    p.read("A", 115, 0)
-    p.sleep.append((115, 1))       # launched after edge 115, sampled by edge 116 (e0)
-    p.write("A", 116, 7, SLEEP_WORD)
-    p.sleep.append((120, 0))       # falls at clock-to-Q after edge 120; w0 = edge 121
-    e2 = p.edge("A", 118)          # the entry's last edge: header and footer off, ASLEEP
-    p.rst_pulses.append((e2 + 3.3, e2 + 6.3))   # released 3.7 ns before edge 119
-    for r in range(N):
-        p.read("A", 124 + r, r)
-        p.read("B", 124 + r, N - 1 - r)
-    return p
+# access, power and wake benches
+ACCESS_CYCLES = 11
+ACCESS_PRESET = [0x0000, 0xFFFF, 0xFFFF, 0x0000] + [0x5555 if r % 2 else 0xAAAA for r in range(4, N)]
+POWER_FIRST = 5   # port B's first edge after READY_B
+POWER_CYCLES = 13
+WAKE_CYCLES = 10
+WAKE_VGND = 0.3   # V, above holdnm's highest clamp equilibrium (fs, 298 mV)
+WAKE_ROW = {"A": 5, "B": 10}
+WAKE_PRESET = [((0xA5C3 << r) | (0xA5C3 >> (N - r))) & 0xFFFF for r in range(N)]
 
 
 def macro_program():
-    return program()
+    """The macro bench's cycle program; doc/notes/benches-06 gives each case and its cycles."""
+    e0 = SLEEP_EDGE
+    w0 = e0 + 5
+
+    # step CLKB where A writes beside B's reads and at B's collisions; elsewhere the edges coincide
+    offsets = [0.0] * MACRO_CYCLES
+    for k in range(20, 36):
+        offsets[k] = CLKB_STEPS[k % len(CLKB_STEPS)]
+    offsets[37 + COLLIDE_B[0]] = -0.3
+    offsets[37 + COLLIDE_B[1]] = 0.3
+    p = Program(MACRO_CYCLES, offsets, clkb_stopped=range(e0 - 2, w0 + 1))
+
+    # read the preset on both ports after the first wake
+    for r in range(N):
+        p.read("A", 4 + r, r)
+        p.read("B", 5 + r, (r + 8) % N)
+
+    # write every row on A while B reads the row written the cycle before
+    for r in range(N):
+        p.write("A", 20 + r, r, WORD_A[r])
+    for k in range(21, 37):
+        if k in COLLIDE_A:
+            p.read("B", k, k - 20, check=False)
+        else:
+            p.read("B", k, k - 21)
+
+    # write every row on B while A reads each row's A word the cycle before
+    # (B reads row 15 in cycle 36, which frees A's slot for the first collision)
+    for i, row in enumerate(B_WRITE_ORDER):
+        p.write("B", 37 + i, row, WORD_B[row])
+        if row != N - 1:
+            p.read("A", 36 + i, row)
+    for i in COLLIDE_B:
+        p.read("A", 37 + i, B_WRITE_ORDER[i], check=False)
+    p.read("A", e0 - 2, E0_ROW)
+    p.read("A", e0 - 1, E1_ROW)
+
+    # enter sleep with writes on e0 and e1, pulse RST_N in retention, wake
+    p.sleep.append((e0 - 1, 1))
+    p.write("A", e0, E0_ROW, WORD_B[E0_ROW] ^ 0xFFFF)
+    p.write("A", e0 + 1, E1_ROW, WORD_B[E1_ROW] ^ 0xFFFF, ignored=True)
+    e2 = p.edge("A", e0 + 2)
+    p.rst_pulses.append((e2 + 3.3, e2 + 6.3))
+    p.sleep.append((w0 - 1, 0))
+
+    # read back every row on both ports at once
+    p.read("A", w0 + 2, E1_ROW)
+    for r in range(N):
+        p.read("A", w0 + 3 + r, r)
+        p.read("B", w0 + 3 + r, r)
+    return p
 
 
 def access_program():
-    """Both ports read different rows, every bit toggling each cycle: A reads rows 0 and 1
-    (0x0000, 0xFFFF) in turn, B rows 3 and 2 (0x0000, 0xFFFF); four reads a port are timed."""
+    """Both ports read different rows with every bit toggling each cycle."""
     p = Program(ACCESS_CYCLES, [0.0])
     for k in range(6, ACCESS_CYCLES - 1):
         p.read("A", k, (k - 6) % 2)
@@ -111,15 +96,30 @@ def access_program():
 
 
 def power_program():
-    """A writes a random word to a random row and B reads another random row, every cycle
-    (fixed seed); the power is averaged over the last POWER_AVG cycles."""
+    """Random words in every row; A writes a random row while B reads another, every cycle."""
     rng = random.Random(20261224)
+    preset = [rng.randrange(1 << N) for _ in range(N)]
     p = Program(POWER_CYCLES, [0.0])
-    for k in range(6, POWER_CYCLES):
+    last = None
+    for k in range(POWER_FIRST, POWER_CYCLES):
         ra = rng.randrange(N)
-        rb = rng.choice([r for r in range(N) if r != ra])
+
+        # read the row A wrote the cycle before, else another random row
+        rb = last if last not in (None, ra) else rng.choice([r for r in range(N) if r != ra])
         p.write("A", k, ra, rng.randrange(1 << N))
-        p.read("B", k, rb, check=False)
+        p.read("B", k, rb)
+        last = ra
+    return p, preset
+
+
+def wake_program():
+    """Wake from retention with SLEEP falling after CLKA edge 2; both ports read every cycle."""
+    p = Program(WAKE_CYCLES, [0.0])
+    p.sleep_initial = 1
+    p.sleep.append((2, 0))
+    for k in range(3, WAKE_CYCLES):
+        p.read("A", k, WAKE_ROW["A"])
+        p.read("B", k, WAKE_ROW["B"])
     return p
 
 
@@ -143,6 +143,8 @@ def dut_file(path):
             + [f"DOUTA{i}" for i in range(N)] + [f"DOUTB{i}" for i in range(N)]
             + ["READY_A", "READY_B", "ASLEEP", "VDD", "VSS"])
     words = ["XDUT"] + pins + ["dpram_macro"]
+
+    # wrap the instance line
     lines, cur = [], words[0]
     for w in words[1:]:
         if len(cur) + len(w) > 95:
@@ -151,6 +153,7 @@ def dut_file(path):
         else:
             cur += " " + w
     lines.append(cur)
+
     with open(path, "w") as f:
         f.write("* the macro under test, its supplies and its loads: generated by benches/gen_stimulus.py\n")
         f.write("* VDD feeds the macro alone; VDDT feeds the bench's input buffers and DOUT loads, so\n")
@@ -162,55 +165,6 @@ def dut_file(path):
             for i in range(N):
                 f.write(f"XLD{p}{i} DOUT{p}{i} VSS VSS VDDT VDDT LD{p}{i} sky130_fd_sc_hd__buf_2\n")
                 f.write(f"CLD{p}{i} DOUT{p}{i} VSS 10f\n")
-
-
-ACCESS_CYCLES = 11
-POWER_CYCLES = 16
-POWER_AVG = 8
-ACCESS_PRESET = [0x0000, 0xFFFF, 0xFFFF, 0x0000] + [0x5555 if r % 2 else 0xAAAA for r in range(4, N)]
-
-
-def main():
-    dut_file(os.path.join(HERE, "dut.sp"))
-    p = macro_program()
-    preset = [1 << r for r in range(N)]
-    strobes = expected_reads(p, list(preset))
-    stim_file(os.path.join(HERE, "macro_stim.sp"), "macro bench", p, preset, strobes)
-    write_strobes(os.path.join(HERE, "macro_strobes.txt"), strobes,
-                  "macro bench read strobes: generated by benches/gen_stimulus.py")
-    p = access_program()
-    strobes = expected_reads(p, list(ACCESS_PRESET))
-    stim_file(os.path.join(HERE, "access_stim.sp"), "access bench", p, ACCESS_PRESET, strobes)
-    write_strobes(os.path.join(HERE, "access_strobes.txt"), strobes,
-                  "access bench read strobes: generated by benches/gen_stimulus.py")
-    p = power_program()
-    stim_file(os.path.join(HERE, "power_stim.sp"), "power bench", p, CB, None)
-    retention_file(os.path.join(HERE, "retention_stim.sp"))
-    p = wake_program()
-    strobes = expected_reads(p, list(WAKE_PRESET))
-    wake_file(os.path.join(HERE, "wake_stim.sp"), p, strobes)
-    write_strobes(os.path.join(HERE, "wake_strobes.txt"), strobes,
-                  "wake bench reads (port B's times move with phb): generated by benches/gen_stimulus.py")
-
-
-WAKE_CYCLES = 10
-WAKE_VGND = 0.3   # V, the highest clamp equilibrium of holdnm's five corners (fs, 298 mV), rounded up
-WAKE_ROW = {"A": 5, "B": 10}
-WAKE_PRESET = [((0xA5C3 << r) | (0xA5C3 >> (N - r))) & 0xFFFF for r in range(N)]
-
-
-def wake_program():
-    """Wake from retention: RST_N releases at 5 ns with SLEEP high, so the macro stays asleep; SLEEP
-    falls at clock-to-Q after CLKA edge 2 (30 ns); w0 is edge 3. Both ports read one row every cycle
-    from edge 3 on (A row 5, B row 10); reads while READY is low must be ignored. Port B's clock
-    and inputs are moved by the parameter phb (the deck steps it over four phases)."""
-    p = Program(WAKE_CYCLES, [0.0])
-    p.sleep_initial = 1
-    p.sleep.append((2, 0))
-    for k in range(3, WAKE_CYCLES):
-        p.read("A", k, WAKE_ROW["A"])
-        p.read("B", k, WAKE_ROW["B"])
-    return p
 
 
 def wake_file(path, prog, strobes):
@@ -233,22 +187,26 @@ def wake_file(path, prog, strobes):
 
 
 def retention_file(path):
-    """Retention: RST_N low and SLEEP high, clocks stopped low, every other input low, each through
-    its buffer; RST_N low holds the sequencer in the retention state that sleep entry ends in."""
     names = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB", "SLEEP", "RST_N"]
              + [f"ADDR{p}{i}" for p in "AB" for i in range(4)]
              + [f"DIN{p}{i}" for p in "AB" for i in range(N)])
     with open(path, "w") as f:
         f.write("* retention bench stimulus: generated by benches/gen_stimulus.py; edit the generator.\n")
+
+        # static inputs: SLEEP high, all else low
         for name in names:
             level = "{vdd}" if name == "SLEEP" else "0"
             buf = "buf_4" if name.startswith("CLK") else "buf_2"
             f.write(f"V{name} {name}_SRC 0 {level}\n")
             f.write(f"XB{name} {name}_SRC VSS VSS VDDT VDDT {name} sky130_fd_sc_hd__{buf}\n")
+
+        # stored pattern
         f.write("* stored pattern: the checkerboard, each cell's high node set by .ic (a .nodeset alone let\n"
                 "* the operating point settle every cell at its metastable point); the low nodes are left\n"
                 "* free so that VGND finds the clamp's equilibrium\n")
         f.write("\n".join(cell_ic(CB, high_only=True)) + "\n")
+
+        # one column alone with its footer enable from the bench
         f.write("* the clamp's worth: one more column (a dpram_slice with its two precharge cells) alone on\n"
                 "* its own supply VDDR, in the same retention state (wordlines, VVDD and PCH_N at 0 through\n"
                 "* buffers), whose footer enable comes from the bench (VFON: 0, then VDD), so that the\n"
@@ -263,6 +221,39 @@ def retention_file(path):
         for r in range(N):
             hi = "q" if CB[r] & 1 else "qb"
             f.write(f".ic v(xarr.xr{r}.{hi})={{vdd}}\n")
+
+
+def main():
+    dut_file(os.path.join(HERE, "dut.sp"))
+
+    # macro bench
+    p = macro_program()
+    strobes = expected_reads(p, list(MACRO_PRESET))
+    stim_file(os.path.join(HERE, "macro_stim.sp"), "macro bench", p, MACRO_PRESET, strobes)
+    write_strobes(os.path.join(HERE, "macro_strobes.txt"), strobes,
+                  "macro bench read strobes: generated by benches/gen_stimulus.py")
+
+    # access bench
+    p = access_program()
+    strobes = expected_reads(p, list(ACCESS_PRESET))
+    stim_file(os.path.join(HERE, "access_stim.sp"), "access bench", p, ACCESS_PRESET, strobes)
+    write_strobes(os.path.join(HERE, "access_strobes.txt"), strobes,
+                  "access bench read strobes: generated by benches/gen_stimulus.py")
+
+    # power bench
+    p, preset = power_program()
+    strobes = expected_reads(p, list(preset))
+    stim_file(os.path.join(HERE, "power_stim.sp"), "power bench", p, preset, strobes)
+    write_strobes(os.path.join(HERE, "power_strobes.txt"), strobes,
+                  "power bench read strobes: generated by benches/gen_stimulus.py")
+
+    # retention and wake benches
+    retention_file(os.path.join(HERE, "retention_stim.sp"))
+    p = wake_program()
+    strobes = expected_reads(p, list(WAKE_PRESET))
+    wake_file(os.path.join(HERE, "wake_stim.sp"), p, strobes)
+    write_strobes(os.path.join(HERE, "wake_strobes.txt"), strobes,
+                  "wake bench reads (port B's times move with phb): generated by benches/gen_stimulus.py")
 
 
 if __name__ == "__main__":

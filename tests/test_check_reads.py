@@ -111,3 +111,25 @@ def test_split_vdd_takes_the_option_over_the_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert check_reads.split_vdd(["a", "--vdd", "1.62", "b"]) == (["a", "b"], "1.62")
     assert check_reads.split_vdd(["a", "b"]) == (["a", "b"], "1.8")
+
+
+def b_only_wave(tmp_path):
+    # the power bench saves DOUTB alone
+    rows = [line.split() for line in open(WAVE)]
+    keep = [0] + [i for i, name in enumerate(rows[0]) if name.startswith("v(doutb")]
+    path = tmp_path / "b_only.txt"
+    path.write_text("".join(" ".join(r[i] for i in keep) + "\n" for r in rows))
+    return str(path)
+
+
+def test_port_b_wave_alone_checks_port_b(tmp_path):
+    strobes = tmp_path / "b.txt"
+    strobes.write_text("4.000 B 8001 B0r1\n4.500 B 8001 B1r1\n")
+    r = run(str(strobes), b_only_wave(tmp_path))
+    assert r.returncode == 0, r.stderr
+    assert "bit_errors = 0" in r.stdout and "bits_checked = 32" in r.stdout
+
+
+def test_port_a_strobe_on_a_port_b_wave_fails(tmp_path):
+    r = run(STROBES, b_only_wave(tmp_path))
+    assert r.returncode != 0 and "bit_errors" not in r.stdout
