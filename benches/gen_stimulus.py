@@ -33,7 +33,7 @@ WAKE_PRESET = [((0xA5C3 << r) | (0xA5C3 >> (N - r))) & 0xFFFF for r in range(N)]
 
 
 def macro_program():
-    """The macro bench's cycle program; doc/notes/benches-06 gives each case and its cycles."""
+    """The macro bench's cycle program: its cases and their cycles are in the bench's note."""
     e0 = SLEEP_EDGE
     w0 = e0 + 5
 

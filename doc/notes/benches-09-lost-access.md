@@ -12,7 +12,7 @@ entered last stands. The generator entered the collision read of cycle 44 after 
 45, so its release of CSA at edge 44 + 0.3 ns came after cycle 45's launch and CSA fell: the macro
 was never asked for the read. The first program entered its accesses in time order and never met it.
 
-**Fix:** the accesses are turned into sources in edge order, whatever order the program enters
-them in. tests/test_stimulus.py holds a case with two reads entered in reverse order, which keeps
-CSA high across both cycles only with the fix. The access, wake, retention and power stimuli are
+**Fix:** the accesses are turned into sources in edge order, whatever order the program enters them
+in. tests/test_stimulus.py holds a case with two reads entered in reverse order, which keeps CSA
+high across both cycles only with the fix. The access, wake, retention and power stimuli are
 unchanged by it.
