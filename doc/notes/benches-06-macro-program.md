@@ -117,7 +117,7 @@ ports after the sleep, the reset pulse and the wake.
 | Corner | bit_errors | bits_checked | Row 9 after the e1 write | CPU |
 |---|---|---|---|---|
 | tt_1v80_27 | 0 | 1,536 | old word, in cycles 54, 62 and 72 | 35.2 min |
-| ss_1v62_m20 | SSERR | 1,536 | SSE1 | SSCPU |
+| ss_1v62_m20 | 0 | 1,536 | old word, in cycles 54, 62 and 72 | 33.2 min |
 
 Row 9 kept its word at these corners, on cells whose cycle start is not yet gated by READY (R1);
 whether a cycle started on e1 at all was not probed. ff_1v98_70, sf_1v62_m20 and fs_1v62_70 were not

@@ -35,18 +35,18 @@ at the strobe and the power is an average, so neither figure rests on the points
 ## Result
 | Bench | Corner | Before | After | Target |
 |---|---|---|---|---|
-| macro | tt_1v80_27 | 47 min (141 cycles) | 35.2 min (79 cycles) | 16 min |
-| macro | ss_1v62_m20 | not run | SSFILL | none |
+| macro | tt_1v80_27 | 47 min (141 cycles, wall, benches-02) | 35.2 min (79 cycles) | 16 min |
+| macro | ss_1v62_m20 | not run | 33.2 min (1,994.8 s), 0 of 1,536 bits wrong | none |
 | power | tt_1v80_27 | 6.2 min | 5.3 min | 4 min |
 | power | ss_1v62_m20 | not run | 5.3 min | none |
 
 Neither target is met. Three changes were tried on the macro bench (attempts 1 to 3) and two on the
-power bench (2 and 4). The program is near its shortest for its cases (benches-06): each port must
-read the 16 preset rows and write 16 rows before the other port's pass can start, the other pass
+power bench (2 and 4). The program is near its shortest for its cases (benches-06): port A must
+read the 16 preset rows and write all 16 rows before B's pass can start, the other pass
 needs 16 writes and two idle cycles of port B before SLEEP, and the sleep, reset and wake take eight
 cycles before the 16 read-back cycles. The power bench cannot drop below its 8 averaged cycles and
 the four of the wake. What is left is the cost of a Newton iteration, which is the kit's device
 evaluation of about 5,700 instances, and the number of iterations, which the tolerances set. Neither
 is in the benches' files, and loosening a tolerance was not tried: it would change the accuracy of
-every sense decision that the macro bench judges. At five corners the macro bench still costs about
-180 core-minutes, so the sign-off stays over its 200 core-minutes with it.
+every sense decision that the macro bench judges. At 33 to 35 minutes a corner (the two corners
+run), the macro bench alone would take about 170 of the sign-off's 200 core-minutes at five corners.
