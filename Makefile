@@ -17,7 +17,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 GENERATED := cells/decoder.sp cells/port_ctrl.sp cells/dpram_macro.sp benches/dut.sp \
-             benches/macro_stim.sp benches/macro_strobes.txt benches/access_stim.sp benches/access_strobes.txt benches/power_stim.sp benches/retention_stim.sp benches/wake_stim.sp benches/wake_strobes.txt
+             benches/macro_stim.sp benches/macro_strobes.txt benches/access_stim.sp benches/access_strobes.txt benches/power_stim.sp benches/power_strobes.txt benches/retention_stim.sp benches/wake_stim.sp benches/wake_strobes.txt
 
 .PHONY: all seq cells test sim mc bench signoff layout lvs shmoo clean
 all: seq cells
