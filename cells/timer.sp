@@ -1,19 +1,42 @@
-* timer: sense timer of one port (design review DR4).
-* START is the far end of the port's replica wordline, so the chain starts only once a row as loaded
-* as the real ones is fully up; the chain then adds the time for the bitline split (150-250 mV at ss
-* and sf, read current ~50 uA into ~35 fF is about 1.4 mV/ps, so ~150 ps after the wordline is up).
-* Four inverters (even: SAE follows START); nfet_01v8_lvt as in the rest of the speed path, so the
-* chain tracks the decoder's lvt gates over the corners. Output drives port_ctrl's TDONE inputs.
-* Periphery n-well on VDD (architecture: periphery n-wells tie to VDD).
-.subckt timer START SAE VVDD VDD VSS
-XP1 T1 START VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small first stage: light load on the replica wordline
-XN1 T1 START VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 T2 T1 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay stage
-XN2 T2 T1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3 T3 T2 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ delay stage
-XN3 T3 T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP4 SAE T3 VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.06 ps=4.06 $ drives port_ctrl's three TDONE gates and ~20 um of wire
-XN4 SAE T3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-C1 T2 VSS 2f $ stage wire, ~10 um of local metal1
-C2 SAE VSS 4f $ ~20 um of metal1 back to port_ctrl
+* Sense timer
+.subckt timer START TAP DONE VVDD VDD VSS
+
+* first stage, pulled down through twelve copies of the cell's read path
+XP1 TAP START VVDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak: the copies set the fall
+XNA0 TAP START TN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ as the access device: tracks the read current
+XND0 TN0 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98 $ as the pull-down, held on
+XNA1 TAP START TN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND1 TN1 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA2 TAP START TN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND2 TN2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA3 TAP START TN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND3 TN3 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA4 TAP START TN4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND4 TN4 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA5 TAP START TN5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND5 TN5 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA6 TAP START TN6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND6 TN6 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA7 TAP START TN7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND7 TN7 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA8 TAP START TN8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND8 TN8 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA9 TAP START TN9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND9 TN9 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA10 TAP START TN10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND10 TN10 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+XNA11 TAP START TN11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
+XND11 TN11 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
+
+* rest of the chain, for the write's wordline
+XP2 T2   TAP VVDD VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 T2   TAP VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 T3   T2  VVDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 T3   T2  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4 DONE T3  VVDD VDD sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.06 ps=4.06 $ ~20 um back to port_ctrl
+XN4 DONE T3  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire
+C1 TAP  VSS 4f $ ~20 um of metal1 to port_ctrl
+C2 DONE VSS 4f $ ~20 um of metal1 to port_ctrl
 .ends timer

@@ -39,13 +39,13 @@ def build():
         n.comment(f"port {p}")
         dins = " ".join(f"DIN{p}{i}" for i in range(N))
         ds = " ".join(f"D{p}{i}" for i in range(N))
-        L.append(f"XPC{p} CLK{p} CS{p} WE{p} ADDR{p}0 ADDR{p}1 ADDR{p}2 ADDR{p}3 {dins} ISO_{p} "
-                 f"TDONE{p} RWL{p} AL{p}0 AL{p}1 AL{p}2 AL{p}3 PDEN{p} WLEN{p} WEN{p} PCHN{p} SAE{p} "
+        L.append(f"XPC{p} CLK{p} CS{p} WE{p} ADDR{p}0 ADDR{p}1 ADDR{p}2 ADDR{p}3 {dins} READY_{p} ISO_{p} "
+                 f"TDONE{p} TSENSE{p} RWL{p} AL{p}0 AL{p}1 AL{p}2 AL{p}3 PDEN{p} WLEN{p} WEN{p} PCHN{p} SAE{p} "
                  f"{ds} VVDD VDD VSS port_ctrl")
         wls = " ".join(f"WL{p}{r}" for r in range(N))
         L.append(f"XDEC{p} AL{p}0 AL{p}1 AL{p}2 AL{p}3 PDEN{p} WLEN{p} WLCLAMP_{p} {wls} RWL{p} "
                  f"VVDD VDD VSS decoder")
-        L.append(f"XTIM{p} RWL{p} TDONE{p} VVDD VDD VSS timer")
+        L.append(f"XTIM{p} RWL{p} TSENSE{p} TDONE{p} VVDD VDD VSS timer")
         n.comment(f"replica row of port {p}: the gates of 16 cells' access pairs, as on a real row")
         for c in range(N):
             for s in range(2):
