@@ -1,21 +1,14 @@
-"""Post script of the access bench: read access time, clock edge to valid output.
-
-Usage: python3 benches/measure_access.py STROBES WAVE [--vdd V]
-  STROBES  as for check_reads.py; each read's clock edge is its strobe time less 8 ns (STROBE)
-  WAVE     wrdata of time, CLKA, CLKB, DOUTA0..15, DOUTB0..15 (one time column, with names)
-For each read, t0 is the port's clock pin crossing VDD/2 upwards near its edge, and the access time is
-the latest last crossing of VDD/2, towards the expected bit, of any DOUT bit that changes in that read.
-Prints "t_access_ns = worst over all reads" and "t_access_a_ns", "t_access_b_ns". Fails (non-zero,
-no figure) on a missing or garbled file, a wrong bit at the strobe, or a read in which no bit changes.
-"""
+"""Access bench post script."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from check_reads import CheckError, read_strobes, read_wave, split_vdd, value_at  # noqa: E402
 
+USAGE = "usage: python3 benches/measure_access.py STROBES WAVE [--vdd V]"
 STROBE_NS = 8.0
 BITS = 16
+PAIRS = {"A": ("bla", "blba"), "B": ("blb", "blbb")}
 
 
 def crossings(times, values, level, t_from, t_to, rising):
@@ -40,17 +33,22 @@ def column(wave, name):
     return col
 
 
+def clock_edge(wave, port, t_strobe, label, vdd):
+    t_edge = t_strobe - STROBE_NS * 1e-9
+    up = crossings(wave["time"], column(wave, f"clk{port.lower()}"), vdd / 2,
+                   t_edge - 0.5e-9, t_edge + 1.0e-9, True)
+    if not up:
+        raise CheckError(f"{label}: no rising clock edge near {t_edge * 1e9:.2f} ns")
+    return up[0]
+
+
 def access_times(wave, strobes, vdd):
+    """Worst clock-to-DOUT time a port, over the bits that change in each read."""
     times = wave["time"]
     half = vdd / 2
     worst = {"A": None, "B": None}
     for t_strobe, port, word, label in strobes:
-        t_edge = t_strobe - STROBE_NS * 1e-9
-        clk = column(wave, f"clk{port.lower()}")
-        up = crossings(times, clk, half, t_edge - 0.5e-9, t_edge + 1.0e-9, True)
-        if not up:
-            raise CheckError(f"{label}: no rising clock edge near {t_edge * 1e9:.2f} ns")
-        t0 = up[0]
+        t0 = clock_edge(wave, port, t_strobe, label, vdd)
         latest = None
         for i in range(BITS):
             want = (word >> i) & 1
@@ -59,7 +57,7 @@ def access_times(wave, strobes, vdd):
             if (v_end > half) != bool(want):
                 raise CheckError(f"{label}: DOUT{port}{i} is {v_end:.3f} V at the strobe, expected {want}")
             if (value_at(times, col, t0) > half) == bool(want):
-                continue                       # this bit did not change in this read
+                continue
             cr = crossings(times, col, half, t0, t_strobe, bool(want))
             if not cr:
                 raise CheckError(f"{label}: DOUT{port}{i} changed but never crossed VDD/2")
@@ -71,23 +69,57 @@ def access_times(wave, strobes, vdd):
     return worst
 
 
+def split_at_sae(wave, strobes, vdd):
+    """Smallest and largest |BL - BLB| and lowest and highest (BL + BLB)/2 a port, at SAE's rising
+    50% crossing of each read."""
+    times = wave["time"]
+    split = {"A": None, "B": None}
+    largest = {"A": None, "B": None}
+    common = {"A": None, "B": None}
+    common_max = {"A": None, "B": None}
+    for t_strobe, port, _word, label in strobes:
+        t0 = clock_edge(wave, port, t_strobe, label, vdd)
+        fire = crossings(times, column(wave, f"xdut.sae{port.lower()}"), vdd / 2, t0, t_strobe, True)
+        if not fire:
+            raise CheckError(f"{label}: SAE{port} never rose through VDD/2")
+        t_sae = fire[0]
+        true_name, comp_name = PAIRS[port]
+        for c in range(BITS):
+            bl = value_at(times, column(wave, f"xdut.{true_name}{c}"), t_sae)
+            blb = value_at(times, column(wave, f"xdut.{comp_name}{c}"), t_sae)
+            s, cm = abs(bl - blb), (bl + blb) / 2
+            split[port] = s if split[port] is None else min(split[port], s)
+            largest[port] = s if largest[port] is None else max(largest[port], s)
+            common[port] = cm if common[port] is None else min(common[port], cm)
+            common_max[port] = cm if common_max[port] is None else max(common_max[port], cm)
+    return split, largest, common, common_max
+
+
 def main(argv):
     args, vdd = split_vdd(argv)
     if len(args) != 2 or vdd is None:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
-        worst = access_times(read_wave(args[1]), read_strobes(args[0]), float(vdd))
+        vdd = float(vdd)
+        wave, strobes = read_wave(args[1]), read_strobes(args[0])
+        worst = access_times(wave, strobes, vdd)
+        split, largest, common, common_max = split_at_sae(wave, strobes, vdd)
     except (OSError, CheckError, ValueError) as e:
         print(f"measure_access: {e}", file=sys.stderr)
         return 1
-    timed = [v for v in worst.values() if v is not None]
-    if len(timed) != 2:
+    if None in worst.values() or None in split.values():
         print("measure_access: both ports must have timed reads", file=sys.stderr)
         return 1
     print(f"t_access_a_ns = {worst['A'] * 1e9:.4f}")
     print(f"t_access_b_ns = {worst['B'] * 1e9:.4f}")
-    print(f"t_access_ns = {max(timed) * 1e9:.4f}")
+    print(f"t_access_ns = {max(worst.values()) * 1e9:.4f}")
+    print(f"split_at_sae_a_mv = {split['A'] * 1e3:.1f}")
+    print(f"split_at_sae_b_mv = {split['B'] * 1e3:.1f}")
+    print(f"split_at_sae_mv = {min(split.values()) * 1e3:.1f}")
+    print(f"split_at_sae_max_mv = {max(largest.values()) * 1e3:.1f}")
+    print(f"cm_at_sae_mv = {min(common.values()) * 1e3:.1f}")
+    print(f"cm_at_sae_max_mv = {max(common_max.values()) * 1e3:.1f}")
     return 0
 
 

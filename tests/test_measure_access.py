@@ -1,4 +1,4 @@
-"""Tests of benches/measure_access.py, the access bench's post script."""
+"""Access bench post script tests."""
 import os
 import subprocess
 import sys
@@ -33,6 +33,44 @@ def test_known_answer_port_b_slow_picks_b():
     assert f["t_access_a_ns"] == pytest.approx(1.0, abs=0.01)
     assert f["t_access_b_ns"] == pytest.approx(2.0, abs=0.01)
     assert f["t_access_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("wave_name, split_a, split_b", [
+    ("access_wave_a_slow.txt", 150.0, 180.0),     # port A holds the smallest split
+    ("access_wave_b_slow.txt", 180.0, 150.0),     # port B does
+])
+def test_split_known_answer(wave_name, split_a, split_b):
+    f = figures(wave_name)
+    assert f["split_at_sae_a_mv"] == pytest.approx(split_a, abs=0.5)
+    assert f["split_at_sae_b_mv"] == pytest.approx(split_b, abs=0.5)
+    assert f["split_at_sae_mv"] == pytest.approx(150.0, abs=0.5)
+    assert f["split_at_sae_max_mv"] == pytest.approx(250.0, abs=0.5)
+    assert f["cm_at_sae_mv"] == pytest.approx(1675.0, abs=0.5)
+    assert f["cm_at_sae_max_mv"] == pytest.approx(1725.0, abs=0.5)
+
+
+def test_split_without_sae_rise_fails():
+    wave = read_wave(os.path.join(CASES, "access_wave_a_slow.txt"))
+    wave["v(xdut.saea)"] = [0.0] * len(wave["time"])
+    with pytest.raises(CheckError):
+        measure_access.split_at_sae(wave, read_strobes(STROBES), 1.8)
+
+
+def test_split_missing_bitline_fails():
+    wave = read_wave(os.path.join(CASES, "access_wave_a_slow.txt"))
+    del wave["v(xdut.blbb7)"]
+    with pytest.raises(CheckError):
+        measure_access.split_at_sae(wave, read_strobes(STROBES), 1.8)
+
+
+def test_missing_sae_column_fails(tmp_path):
+    lines = open(os.path.join(CASES, "access_wave_b_slow.txt")).read().splitlines()
+    drop = lines[0].split().index("v(xdut.saeb)")
+    cut = tmp_path / "no_saeb.txt"
+    cut.write_text("\n".join(" ".join(w for i, w in enumerate(line.split()) if i != drop) for line in lines) + "\n")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure_access.py"), STROBES,
+                        str(cut), "--vdd", "1.8"], capture_output=True, text=True)
+    assert r.returncode != 0 and "=" not in r.stdout
 
 
 def test_wrong_bit_fails():

@@ -7,6 +7,6 @@ column, vector names on the first line).
 | File | Used by | What it holds |
 |---|---|---|
 | reads_strobes.txt, reads_wave.txt | tests/test_check_reads.py | DOUTA = 00ff from 1.5 ns, DOUTB = 8001 from 3.5 ns (old words ff00 and 7ffe before), VDD 1.8 V; strobes at 2 and 4 ns |
-| access_strobes_case.txt, access_wave_a_slow.txt, access_wave_b_slow.txt | tests/test_measure_access.py | CLKA up through 0.9 V at 1.05 ns, CLKB at 1.25 ns; DOUTA ffff to 0000, DOUTB 0000 to ffff; in a_slow DOUTA bit 0 crosses at 3.05 ns (others 2.05 ns) and DOUTB at 2.25 ns: 2.0 and 1.0 ns; b_slow the other way round |
+| access_strobes_case.txt, access_wave_a_slow.txt, access_wave_b_slow.txt | tests/test_measure_access.py | CLKA up through 0.9 V at 1.05 ns, CLKB at 1.25 ns; DOUTA ffff to 0000, DOUTB 0000 to ffff; in a_slow DOUTA bit 0 crosses at 3.05 ns (others 2.05 ns) and DOUTB at 2.25 ns: 2.0 and 1.0 ns; b_slow the other way round. SAEA rises through 0.9 V at 1.60 ns and falls at 2.55 ns, SAEB at 1.80 and 2.65 ns; from 1.4 ns one line of each pair falls linearly (held from 2.0 ns) to reach at its port's SAE crossing a split of 200 mV (a_slow, port A; BLBA falls), 250 mV (port B; BLBB falls), 150 mV on port A column 5 and 180 mV on port B column 9 (the true line falls there); b_slow exchanges the ports' figures (A: 250 and 180 mV on column 9, B: 200 and 150 mV on column 5). Smallest splits 150/180 (a_slow) and 180/150 mV (b_slow), largest 250 mV, common mode lowest 1675 mV (the other port's 250 mV columns) and highest 1725 mV (the 150 mV column) |
 | wake_strobes_case.txt, wake_wave_a_late.txt, wake_wave_b_late.txt | tests/test_measure_wake.py | SLEEP falls through 0.9 V at 10.05 ns; in a_late DOUTA shows b874 for 20-22 ns, then holds it from 40.05 ns, DOUTB holds 0e97 from 30.05 ns (30 and 20 ns); b_late exchanged; READY_A rises at 35.05 ns with VVDD 1.70 V, READY_B at 45.05 ns with 1.75 V (94.44 %); supply current peaks at 5 mA |
 | wake_wave_start_dip.txt | tests/test_measure_wake.py | wake_wave_a_late.txt with SLEEP starting at 1.0 V, dipping to 0.8 V at 10 ps with a 20 mA spike and back at 1.8 V by 0.2 ns, and a 9 mA supply peak at 50 ns, after READY_A: t0 10.05 ns, rush 5 mA, supply peak 9 mA |
