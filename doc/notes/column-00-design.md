@@ -12,24 +12,33 @@ the schematic and the layout must agree for LVS. This is open.
 | write_driver | BL BLB D WEN VVDD VSS | nfet stacks; WEN high: D = 1 pulls BLB low (Q = 1), D = 0 pulls BL low |
 | dout_latch | Q QB DOUT VVDD VSS | split-gate driver, DOUT = Q, into the isolation cell and 20 fF |
 
-## Sense-amplifier offset (benches/senseamp.sp), schematic mismatch, 30 fixed-seed samples
-Command: `signoff sim signoff/dpram.toml senseamp --corner NAME --samples 30`, run once at each
-corner on the final cells and bench:
+## Sense amplifier
+The sense amplifier is a StrongARM latch followed by an SR latch that holds the decision. While SAE
+is low, pfets hold both latch nodes (XA, XB) and both input-pair drains (DP, DN) at VVDD and short XA
+to XB, so the SR latch sees no change and holds. When SAE rises the tail turns on, the side whose
+input is higher discharges its drain and latch node first, the cross-coupled pairs regenerate, and the
+low latch node sets the SR latch (XA low gives OUT = 1). The SR latch is a NOR latch behind two
+inverters, not a NAND latch on XA and XB, because a NAND's input capacitance depends on the stored
+state and gave a data-dependent offset (column-01).
 
-| Corner | sigma (mV) | range (mV) |
+| Devices | Size (um) | Reason |
 |---|---|---|
-| tt_1v80_27 | 6.33 | -12.2 .. 10.0 |
-| ss_1v62_m20 | 5.48 | -10.0 .. 9.0 |
-| ff_1v98_70 | 6.48 | -13.0 .. 12.0 |
-| sf_1v62_m20 | 5.76 | -11.9 .. 10.0 |
-| fs_1v62_70 | 5.73 | -11.0 .. 9.9 |
+| input pair XM1, XM2 | 12/0.3 nfet_01v8 | 2.97 mV sigma for the pair (kit Vth mismatch 3.36 mV um, short-channel factor 1.19); drawn as a common-centroid quad |
+| latch nfets XM3, XM4 | 6/0.25 | a strong, short pair refers least of its mismatch to the input: divided by 1.8 (tt, ff) to 2.8 (ss), about 2.7 mV at the input (column-03) |
+| tail XMT | 1/0.15 | weaker than the pair so that its overdrive stays low; 2/0.15 raised the latch share by 20 %, 0.5/0.15 did not decide within 0.5 ns at ss |
+| latch pfets XM5, XM6 | 1.5/0.15 | on only after the decision; offset share below 0.1 mV for a 10 mV shift |
+| reset XM7 to XM11 | 1.0 (XA, XB), 0.84 (DP, DN, equaliser) | restore all four nodes within the bench's 0.9 ns low phase at ss |
+| inverters, NOR latch | pfet 1.26, nfet 0.64 | flip the SR latch soon after the decision (column-02) and drive the dout_latch |
 
-The row (8 mV) is met at every corner. The architecture's 6 mV budget is missed at tt (6.33) and
-ff (6.48). The 30-sample estimate is noisy: a run on the same cells with the bench's SAE buffer
-as buf_4 and 45 fF gave 4.0-4.6 mV at all five corners. In scratch runs with other seeds, 30
-samples gave 4.6 mV (buf_4) and 5.0 mV (buf_8) at tt. The true sigma is about 5 mV, and the
-latch pair makes up most of it (column-03). A wider latch pair (8/0.25) and input pair (16/0.3)
-cut the estimate by only 10% and slowed the decision by 15%, so they were not kept.
+The matched devices are separate instances, since m= copies share one mismatch draw. Every pfet body
+is on VVDD. Each latch node and input-pair drain carries 0.5 fF of estimated in-cell wire, equal on
+both sides. The decision (SAE 50 % to OUT 50 %, 20 mV input) takes 0.43 ns at tt, 0.62 ns at
+ss_1v62_m20, 0.33 ns at ff_1v98_70, 0.50 ns at sf_1v62_m20 and 0.58 ns at fs_1v62_70 (scratch runs),
+and SAE must stay high at least 1 ns at ss.
+
+The offset at the common mode at which the macro fires, the kickback on the bitlines and the bench's
+method are in column-04. The first figures, at a common mode of VDD - 0.1 V with the old bench, were
+6.33 (tt), 5.48 (ss), 6.48 (ff), 5.76 (sf) and 5.73 (fs) mV sigma of 30 samples.
 
 ## Other figures (scratch runs on the kit's models, not commands of signoff; no deck committed)
 - Decision, SAE 50% to OUT 50%, 20 mV input: 0.43 ns tt, 0.62 ns ss_1v62_m20, 0.33 ns ff, 0.50 ns
@@ -48,9 +57,7 @@ cut the estimate by only 10% and slowed the decision by 15%, so they were not ke
   in 0.59 ns (target 1.5 ns).
 
 ## Not done
-- Nothing here has run in the macro. The precharge, write driver and dout_latch have been
-  simulated only in the scratch runs above and in the senseamp bench's load.
+- The precharge, write driver and dout_latch have no bench of their own; they run in the
+  whole-macro benches and in the senseamp bench's load.
 - No noise run for the sense amplifier (.noise estimate for the model).
-- The offset was measured only at a common mode of vdd - 0.1 V. At ff the split can reach
-  0.4*VDD, which lowers the common mode to about VDD - 0.4 V; that case was not run.
 - No crossing runs (slow and cold with fast and hot) beyond the five corners.
