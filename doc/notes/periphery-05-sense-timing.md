@@ -83,6 +83,10 @@ The read's wordline falls 0.4-0.7 ns after SAE, so the low bitline still reaches
 first cut. A faster WLEN-off path would save bitline swing (power) but is not needed for function.
 The kickback of the sense amplifier with the wordline still on is in column-04.
 
+`signoff sim signoff/dpram.toml macro --corner tt_1v80_27` on the same cells (the 141-cycle
+program), 2026-12-24: bit_errors 0 of 2800 bits checked. The macro bench was not run at the other
+corners.
+
 ## Cost in power
 `signoff sim signoff/dpram.toml power --corner tt_1v80_27` on the final cells, 2026-12-24:
 p_active_mw 1.31 against 1.21 for the first cut (the row is 1.5 mW). Most of the rise is the
