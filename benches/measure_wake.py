@@ -1,19 +1,4 @@
-"""Post script of the wake bench: sleep release to first correct read, over every CLKB phase.
-
-Usage: python3 benches/measure_wake.py STROBES WAVE [WAVE ...] [--vdd V]
-  STROBES  the wake bench's reads (check_reads.py format); each port reads one word throughout
-  WAVE     one wrdata file per CLKB phase: time, sleep, ready_a, ready_b, xdut.vvdd, i(vvdd),
-           douta0..15, doutb0..15 (one time column, with names)
-For each run: t0 is SLEEP's pin falling through VDD/2 for the last time (the deck's start from uic
-can dip the pin through VDD/2 for picoseconds at t = 0; SLEEP must then stay low to the end); a
-port's first correct read is the earliest time from which all 16 DOUT bits hold the expected word
-(above 0.7 VDD or below 0.3 VDD) to the end of the run. Prints t_wake_ns (the later port, worst
-run), t_wake_a_ns, t_wake_b_ns, vvdd_release_pct (the lowest VVDD, in % of VDD, at any READY rising
-through VDD/2), i_wake_peak_ma (the macro's highest supply current from t0 to the first READY
-rising: the header's rush while the periphery powers up, before any read; design review DR13) and
-i_supply_peak_ma (the highest from t0 to the end, the first reads included). Fails, printing no
-figure, on a missing or garbled file, a port whose word is wrong at the end, or a missing edge.
-"""
+"""Wake bench post script."""
 import os
 import sys
 
@@ -22,6 +7,7 @@ from check_reads import CheckError, read_strobes, read_wave, split_vdd, value_at
 from measure_access import column, crossings  # noqa: E402
 
 BITS = 16
+USAGE = "usage: measure_wake.py STROBES WAVE [WAVE ...] --vdd V"
 
 
 def expected_words(strobes):
@@ -35,19 +21,33 @@ def expected_words(strobes):
 
 
 def first_correct(times, wave, port, word, vdd):
-    """Earliest sample time from which the port's DOUT equals word to the end of the run."""
+    """Time from which the port's DOUT holds word to the end of the run, interpolated between the
+    last sample with a bad bit and the next."""
     cols = [column(wave, f"dout{port.lower()}{i}") for i in range(BITS)]
+    levels = [0.7 * vdd if (word >> i) & 1 else 0.3 * vdd for i in range(BITS)]
+
+    def good(i, v):
+        return v > levels[i] if (word >> i) & 1 else v < levels[i]
+
+    # find the last sample with a bad bit
     last_bad = None
-    for n in range(len(times)):
-        for i, col in enumerate(cols):
-            v = col[n]
-            ok = v > 0.7 * vdd if (word >> i) & 1 else v < 0.3 * vdd
-            if not ok:
-                last_bad = n
-                break
+    for n in range(len(times) - 1, -1, -1):
+        if not all(good(i, col[n]) for i, col in enumerate(cols)):
+            last_bad = n
+            break
+    if last_bad is None:
+        return times[0]
     if last_bad == len(times) - 1:
         raise CheckError(f"DOUT{port} does not hold {word:04x} at the end of the run")
-    return times[0] if last_bad is None else times[last_bad + 1]
+
+    # take the latest crossing into the valid band of the bits bad there
+    n = last_bad
+    t = times[n]
+    for i, col in enumerate(cols):
+        if not good(i, col[n]):
+            frac = (levels[i] - col[n]) / (col[n + 1] - col[n])
+            t = max(t, times[n] + frac * (times[n + 1] - times[n]))
+    return t
 
 
 def measure_run(wave, words, vdd):
@@ -79,7 +79,7 @@ def measure_run(wave, words, vdd):
 def main(argv):
     args, vdd = split_vdd(argv)
     if len(args) < 2 or vdd is None:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         vdd = float(vdd)

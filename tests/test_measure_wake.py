@@ -53,6 +53,14 @@ def test_sleep_high_at_the_end_fails(tmp_path):
     assert r.returncode != 0 and "t_wake_ns" not in r.stdout
 
 
+def test_first_read_is_interpolated_between_coarse_samples():
+    # DOUTA's last bad sample is at 40 ns and the next at 42 ns: the falling bit 0 crosses 0.3 VDD
+    # at 41.4 ns, the rising bits cross 0.7 VDD at 41.25 ns; t0 is 10.05 ns
+    f = figures("wake_wave_coarse.txt")
+    assert f["t_wake_a_ns"] == pytest.approx(31.35, abs=0.01)
+    assert f["t_wake_b_ns"] == pytest.approx(20.0, abs=0.15)
+
+
 def test_known_answer_b_late():
     f = figures("wake_wave_b_late.txt")
     assert f["t_wake_a_ns"] == pytest.approx(20.0, abs=0.15)

@@ -10,3 +10,4 @@ column, vector names on the first line).
 | access_strobes_case.txt, access_wave_a_slow.txt, access_wave_b_slow.txt | tests/test_measure_access.py | CLKA up through 0.9 V at 1.05 ns, CLKB at 1.25 ns; DOUTA ffff to 0000, DOUTB 0000 to ffff; in a_slow DOUTA bit 0 crosses at 3.05 ns (others 2.05 ns) and DOUTB at 2.25 ns: 2.0 and 1.0 ns; b_slow the other way round |
 | wake_strobes_case.txt, wake_wave_a_late.txt, wake_wave_b_late.txt | tests/test_measure_wake.py | SLEEP falls through 0.9 V at 10.05 ns; in a_late DOUTA shows b874 for 20-22 ns, then holds it from 40.05 ns, DOUTB holds 0e97 from 30.05 ns (30 and 20 ns); b_late exchanged; READY_A rises at 35.05 ns with VVDD 1.70 V, READY_B at 45.05 ns with 1.75 V (94.44 %); supply current peaks at 5 mA |
 | wake_wave_start_dip.txt | tests/test_measure_wake.py | wake_wave_a_late.txt with SLEEP starting at 1.0 V, dipping to 0.8 V at 10 ps with a 20 mA spike and back at 1.8 V by 0.2 ns, and a 9 mA supply peak at 50 ns, after READY_A: t0 10.05 ns, rush 5 mA, supply peak 9 mA |
+| wake_wave_coarse.txt | tests/test_measure_wake.py | wake_wave_a_late.txt with DOUTA's last transition sampled only at 40 ns (bit 0 at 1.8 V, the other 1 bits at 0.36 V) and 42 ns (the word): bit 0 crosses 0.3 VDD at 41.4 ns, the rest 0.7 VDD at 41.25 ns, so t_wake_a_ns is 31.35 |
