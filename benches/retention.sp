@@ -1,23 +1,44 @@
-* wearable-dpram retention bench: retention current of the whole macro, sequencer included
-* RST_N low holds the sequencer in the retention state (header and footer off, ISO and WLCLAMP on,
-* ASLEEP high), the state in which sleep entry ends; the clocks are stopped; the array holds a
-* checkerboard. Each cell's high node is set by .ic and its low node left free, so the operating
-* point gives VVDD and VGND their equilibria. A 2 us transient follows and the macro's own supply
-* VDD is averaged over its last 0.5 us. i_ret_na is printed only when the charge still moving on
-* VVDD and VGND is small (design review DR9): C*dV/dt under 2% of the current, with C at its upper
-* bound, 25 pF on VVDD (DR13) and 5 pF on VGND (16 footer drains, 256 cells, the grid).
-* The clamp's worth: one more column alone (benches/retention_stim.sp) is measured with
-* its footer off (clamp engaged) and then, in a second transient, with its footer on.
+* Retention bench
 .include cells/dpram_macro.sp
 .include build/seq/dpram_seq.sp
 .include benches/dut.sp
 .include benches/retention_stim.sp
-.save i(vvdd) i(vvddr) v(vdd) v(xdut.vvdd) v(xdut.vgnd) v(vgndr)
-.option klu
+
+* a second lone column, its footer on (the stimulus' column has it off)
+VVDDN VDDN 0 {vdd}
+VFONN FONN_SRC 0 {vdd}
+XBFONN FONN_SRC VSS VSS VDDT VDDT FOONN sky130_fd_sc_hd__buf_2
+XARRN RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ RZ BLARN BLBARN BLBRN BLBBRN RZ RZ QARN QABRN QBRN QBBRN FOONN VDDN RZ VGNDRN VSS dpram_slice
+XPRARN BLARN BLBARN RZ RZ precharge
+XPRBRN BLBRN BLBBRN RZ RZ precharge
+.ic v(xarrn.xr0.q)={vdd}
+.ic v(xarrn.xr1.qb)={vdd}
+.ic v(xarrn.xr2.q)={vdd}
+.ic v(xarrn.xr3.qb)={vdd}
+.ic v(xarrn.xr4.q)={vdd}
+.ic v(xarrn.xr5.qb)={vdd}
+.ic v(xarrn.xr6.q)={vdd}
+.ic v(xarrn.xr7.qb)={vdd}
+.ic v(xarrn.xr8.q)={vdd}
+.ic v(xarrn.xr9.qb)={vdd}
+.ic v(xarrn.xr10.q)={vdd}
+.ic v(xarrn.xr11.qb)={vdd}
+.ic v(xarrn.xr12.q)={vdd}
+.ic v(xarrn.xr13.qb)={vdd}
+.ic v(xarrn.xr14.q)={vdd}
+.ic v(xarrn.xr15.qb)={vdd}
+
+.save i(vvdd) i(vvddr) i(vvddn) v(vdd) v(xdut.vvdd) v(xdut.vgnd) v(vgndr)
+* Go straight to gmin stepping: the plain Newton attempt on the floating VVDD fails, and took
+* 150 s of the 260 s operating point at ff_1v98_70.
+.option klu noopiter
+
 .control
+* settle, then average over the last 0.5 us
 tran 10n 2u
 meas tran iret avg i(vvdd) from=1.5u to=2u
 meas tran iarr avg i(vvddr) from=1.5u to=2u
+meas tran iarron avg i(vvddn) from=1.5u to=2u
 meas tran vv1 find v(xdut.vvdd) at=1.5u
 meas tran vv2 find v(xdut.vvdd) at=2u
 meas tran vg1 find v(xdut.vgnd) at=1.5u
@@ -25,8 +46,6 @@ meas tran vg2 find v(xdut.vgnd) at=2u
 meas tran vgr find v(vgndr) at=2u
 meas tran vsup find v(vdd) at=2u
 let ir = -iret
-let qvv = abs(vv2 - vv1) / 0.5u * 25p
-let qvg = abs(vg2 - vg1) / 0.5u * 5p
 let ir_na = ir * 1e9
 let iarr_na = -iarr * 1e9
 let vgnd_mv = vg2 * 1000
@@ -36,6 +55,12 @@ echo "vgnd_ret_mv = $&vgnd_mv"
 echo "vvdd_ret_mv = $&vvdd_mv"
 echo "i_column_footer_off_na = $&iarr_na"
 echo "vgnd_column_footer_off_mv = $&vgr_mv"
+let iarron_na = -iarron * 1e9
+echo "i_column_footer_on_na = $&iarron_na"
+
+* print the current only once VVDD and VGND have settled (C*dV/dt under 2% of it, C at 25 pF and 5 pF)
+let qvv = abs(vv2 - vv1) / 0.5u * 25p
+let qvg = abs(vg2 - vg1) / 0.5u * 5p
 if qvv < 0.02 * ir
   if qvg < 0.02 * ir
     echo "i_ret_na = $&ir_na"
@@ -45,10 +70,5 @@ if qvv < 0.02 * ir
 else
   echo "retention: VVDD still moving (C*dV/dt $&qvv A against $&ir A): no figure"
 end
-alter vfon = $&vsup
-tran 10n 2u
-meas tran iarr2 avg i(vvddr) from=1.5u to=2u
-let iarr2_na = -iarr2 * 1e9
-echo "i_column_footer_on_na = $&iarr2_na"
 .endc
 .end
