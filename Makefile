@@ -5,6 +5,7 @@
 #   make mc BENCH=senseamp          the fixed-seed mismatch run of one bench (30 samples, typical)
 #   make bench BENCH=access CORNER=tt_1v80_27   any bench at one corner
 #   make signoff      signoff run on each configuration in signoff/ (what CI runs)
+#   make -k crossings JOBS=4 MACRO_JOBS=4   every bench once at the crossings of the ranges (not CI)
 #   make layout lvs / make shmoo    not built yet (signoff/pending lists them)
 CORNER  ?= tt_1v80_27
 BENCH   ?= senseamp
@@ -19,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := cells/decoder.sp cells/port_ctrl.sp cells/dpram_macro.sp benches/dut.sp \
              benches/macro_stim.sp benches/macro_strobes.txt benches/access_stim.sp benches/access_strobes.txt benches/power_stim.sp benches/retention_stim.sp benches/wake_stim.sp benches/wake_strobes.txt
 
-.PHONY: all seq cells test sim mc bench signoff layout lvs shmoo clean
+.PHONY: all seq cells test sim mc bench signoff crossings crossings-blocks crossings-macro layout lvs shmoo clean
 all: seq cells
 
 seq:
@@ -50,6 +51,28 @@ bench: all
 
 signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
+
+# Crossings of the specification's ranges (doc/crossings.md): the block benches at nominal (the
+# sense amplifier with a short mismatch run, its figure being a sigma), then the whole-macro ones.
+CROSS_CONFIG  := signoff/crossings/dpram_crossings.toml
+CROSSINGS     := x1_ss_1v98_m20,x2_ff_1v62_70,x3_sf_1v98_70,x4_fs_1v98_m20,x5_ss_1v62_m20_rc_low,x6_ff_1v98_70_rc_high
+CROSS_SAMPLES ?= 10
+MACRO_JOBS    ?= $(JOBS)
+CROSS_SIM     := signoff sim $(CROSS_CONFIG) --corner $(CROSSINGS)
+
+crossings: crossings-blocks crossings-macro
+
+crossings-blocks crossings-macro: SHELL := /bin/bash
+crossings-blocks crossings-macro: .SHELLFLAGS := -o pipefail -c
+
+crossings-blocks: all
+	@mkdir -p build/crossings
+	$(CROSS_SIM) readnm holdnm --samples 0 -j $(JOBS) --out build/crossings/nominal | tee build/crossings/nominal.log
+	$(CROSS_SIM) senseamp --samples $(CROSS_SAMPLES) -j $(JOBS) --out build/crossings/senseamp | tee build/crossings/senseamp.log
+
+crossings-macro: all
+	@mkdir -p build/crossings
+	$(CROSS_SIM) access power wake retention -j $(MACRO_JOBS) --out build/crossings/macro | tee build/crossings/macro.log
 
 layout lvs shmoo:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
