@@ -1,26 +1,7 @@
-// dpram_seq: always-on power-mode sequencer of the wearable-dpram macro (supply VDD).
+// Power-mode sequencer
 //
-// Sleep entry, three CLKA edges (DR7):
-//   e0, the edge that samples SLEEP=1 : READY_A = READY_B = 0 (port A's last access completes)
-//   e1                                : ISO_A/B = 1, WLCLAMP_A/B = 1
-//   e2                                : HDR_N = 11, FOOT_EN = 0 (clamp engages), ASLEEP = 1
-// Once e0 has sampled SLEEP=1 the entry runs to e2 whatever SLEEP does after it.
-// Wake (DR8):
-//   SLEEP low (clock-to-Q after a CLKA edge): FOOT_EN = 1 and header stage 0 on (HDR_N[0] = 0)
-//                                at once, through always-on gates, with no clock edge
-//   w0, next CLKA edge          : HDR_N = 00, ASLEEP = 0; wake flag into a two-flop CLKB synchroniser
-//   w0 + WAKE_CYCLES CLKA edges : port A released: WLCLAMP_A = 0, ISO_A = 0, READY_A = 1
-//   synchroniser output         : port B released in the CLKB domain: WLCLAMP_B = 0, ISO_B = 0,
-//                                 READY_B = 1 (at least one CLKB cycle after w0)
-//   An edge before port A's release that samples SLEEP=1 acts as e0, with port A kept isolated.
-// Reset (DR10): RST_N low forces the retention state at once, whatever SLEEP is; it is released
-// through two CLKA flops, and the macro leaves retention only by the ordinary wake above.
-// The synchroniser flops are cleared asynchronously while the CLKA-domain wake flag is low or RST_N
-// is low, so a 1 left in them by a sleep with CLKB stopped cannot release port B at w0.
-//
-// Every output comes straight from a flop, or (HDR_N0, FOOT_EN, READY_B) from one gate on flops and
-// the glitch-free SLEEP level. With DPRAM_SEQ_KIT_DRIVERS defined (synthesis), the outputs that
-// drive large loads go through sky130_fd_sc_hd buffers chosen here; in RTL simulation they are wires.
+// The synchroniser flops are cleared asynchronously while the CLKA-domain wake flag or RST_N is
+// low, so that a 1 left in them by a sleep with CLKB stopped cannot release port B at w0.
 module dpram_seq #(
   parameter int WAKE_CYCLES = 1  // CLKA edges from w0 to port A's release, at least 1
 ) (
@@ -112,8 +93,8 @@ module dpram_seq #(
   assign hold_b  = !rel_b;
   assign rdy_b   = rel_b && bok;
 
+  // Kit buffers drive the outputs in synthesis (DPRAM_SEQ_KIT_DRIVERS); RTL simulation sees wires.
 `ifdef DPRAM_SEQ_KIT_DRIVERS
-  // Output drivers, sized for their loads in the macro:
   sky130_fd_sc_hd__buf_8 u_hdr1  (.A(hdr1_n),  .X(HDR_N[1]));   // header stage 1 gate, ~500 um pfet
   sky130_fd_sc_hd__buf_4 u_hdr0  (.A(hdr0_n),  .X(HDR_N[0]));   // header stage 0 gate
   sky130_fd_sc_hd__buf_8 u_foot  (.A(foot_on), .X(FOOT_EN));    // 16 footer gates
