@@ -1,36 +1,76 @@
 # seq-03: header sizing (cells/header.sp)
 
-Two pfet_01v8 stages at L = 0.25 um (DR11, DR12), fingers of 6 um (the kit's 5-7 um bin at
-L = 0.25; a check at tt gave 47.0 mA for w=480 nf=80, 46.4 mA for 80 separate 6 um devices and
-46.2 mA for one 480 um device, so fingering does not move the figures).
+The header is two pfet_01v8 stages from the always-on VDD to the periphery supply VVDD, with their
+n-wells on VDD. HDR_N0 low turns stage 0 on at SLEEP's fall, through always-on gates in the
+sequencer; HDR_N1 low turns stage 1 on at the next CLKA edge (w0). Both gates are high in retention.
 
-## Scratch decks (plain ngspice, `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>`,
-`.option scale=1e-6`, one thread)
-- Rush: VVDD from 0 V (`.ic`, `uic`) on 20 pF; HDR_N0 and HDR_N1 from sky130_fd_sc_hd buf_4 and
-  buf_8 (as in dpram_seq) fed by 100 ps PWL edges; stage 0 at 1 ns, stage 1 9.7 ns later (w0 one
-  CLKA period after SLEEP's fall, less clock-to-Q); current measured in a 0 V source in series
-  with the header's VDD.
-- Droop: both gates at 0 V, 3 mA drawn from VVDD, `.op` and a DC sweep 1-5 mA.
+| Device | Size | Reason |
+|---|---|---|
+| stage 0 | 48 um / 0.25 um, 8 fingers | limits the supply current while VVDD charges from 0 (design review DR13, 10 mA at ff_1v98_70) |
+| stage 1 | 480 um / 0.25 um, 80 fingers | both stages together (528 um) droop 38.3 mV at 3 mA DC at ss_1v62_m20 (budget 50 mV, DR12) |
+
+Both stages are at L = 0.25 um because the header leaks in retention with its gate and source on
+VDD. At ff_1v98_70 a pfet_01v8 leaks about 3 pA/um at L = 0.25 against 32 nA/um at L = 0.15 (DR11).
+Fingers of 6 um keep every device in the kit's 5-7 um width bin at L = 0.25. A check at tt gave
+47.0 mA for w=480 nf=80, 46.4 mA for 80 separate 6 um devices and 46.2 mA for one 480 um device, so
+the fingering does not move the figures. Junctions are ad = as = 0.29 W and pd = ps = 2 W + 0.58.
+
+## Scratch decks
+These are plain ngspice decks with `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>`,
+`.option scale=1e-6` and one thread.
+- Rush: VVDD starts from 0 V (`.ic`, `uic`) on 20 pF. HDR_N0 and HDR_N1 come from sky130_fd_sc_hd
+  buf_4 and buf_8 (as in dpram_seq), fed by 100 ps PWL edges. Stage 0 switches at 1 ns and stage 1
+  9.7 ns later (w0 one CLKA period after SLEEP's fall, less clock-to-Q). The current is measured in
+  a 0 V source in series with the header's VDD.
+- Droop: both gates at 0 V, 3 mA drawn from VVDD, `.op`.
 - Off-current: both gates at VDD, VVDD held at 0 V, `.op`.
 
-## Sweep of stage 0 (stage 1 = 480 um), peak currents
+Sweep of stage 0 with stage 1 at 480 um (peak currents, first cut):
+
 | stage 0 | ff_1v98_70: stage 0 peak, VVDD at w0, peak after w0 | ss_1v62_m20: stage 0 peak, VVDD at w0, peak after w0 (buf_8 / buf_4 / buf_2 on HDR_N1) |
 |---|---|---|
 | 48 um | 6.8 mA, 1.925 V, 4.3 mA | 2.6 mA, 1.13 V, 13.7 / 10.1 / 6.6 mA |
 | 60 um | 8.5 mA, 1.964 V, 2.8 mA | 3.2 mA, 1.34 V, 8.3 / 5.7 / 3.4 mA |
 | 66 um | 9.3 mA, 1.971 V, 2.5 mA | 3.6 mA, 1.42 V, 6.2 / 4.1 / 2.4 mA |
-At ff and -20 C (48 um) stage 0 peaked at 6.5 mA, below the 70 C figure: hot is the worse end at ff.
 
-## Chosen: stage 0 = 60 um, stage 1 = 480 um (540 um in all)
-| Figure | Value | Condition | Limit or budget |
+At ff and -20 C (48 um) stage 0 peaked at 6.5 mA, below the 70 C figure, so hot is the worse end at
+ff. The first cut took 60 um, the widest whose stage 0 peak stayed 15% under 10 mA in this deck.
+
+DC figures of the header alone (scratch decks, 2026-12-24):
+
+| Figure | 60 um + 480 um | 48 um + 480 um | Condition |
 |---|---|---|---|
-| stage 0 peak current into VVDD = 0 | 8.5 mA | ff_1v98_70 | 10 mA |
-| peak current after stage 1 turns on | 2.8 mA (ff), 8.3 mA (ss) | buf_8 on HDR_N1 | 10 mA (DR13) |
-| VVDD at w0 | 1.964 V (ff), 1.339 V (ss) | 20 pF | - |
-| VVDD reaches 0.95 VDD | 6.9 ns (ff) and 10.8 ns (ss) after stage 0 | 20 pF | before port release (w0 + 1 cycle) |
-| droop at 3 mA, both stages on | 37.5 mV | ss_1v62_m20 | 50 mV |
-| off-current, VVDD at 0 V | 0.105 nA | ff_1v98_70 | 10 nA (retention budget) |
+| droop at 3 mA, both stages on | 37.5 mV | 38.3 mV | ss_1v62_m20 |
+| droop at 3 mA, both stages on | 24.6 mV | 25.2 mV | ff_1v98_70 |
+| off-current, VVDD at 0 V | 0.105 nA | 0.103 nA | ff_1v98_70 |
 
-Not run: VVDD at 25 pF (DR13's ceiling), the header inside the macro's wake bench, and the
-crossings at fs/sf. The ss peak after w0 depends on the edge of HDR_N1: a buf_4 there would lower
-it to 5.7 mA at some cost in the time to full drive.
+## Wake rush in the macro (DR13)
+Inside the macro the header charges more than the 20 pF deck's capacitor. The wake bench at
+ff_1v98_70 printed a supply-current peak of 10.34 mA from SLEEP's fall to the first READY with the
+60 um stage 0, over the 10 mA budget. A scratch copy of the wake deck (phb = 0 only, to 52 ns, with
+HDR_N0, HDR_N1, FOOT_EN and VGND saved; `signoff sim` at ff_1v98_70, 2026-12-24) showed where it
+comes from:
+
+| Time | Supply current | VVDD | What switches |
+|---|---|---|---|
+| 31.1 ns | 10.13 mA (the peak) | 0.68 V | HDR_N0 has just reached 0 V; FOOT_EN is at 0.78 V and rising, VGND falls from 0.36 V |
+| 34.2 ns | 1.8 mA | 1.83 V | stage 0 alone |
+| 40.75 ns | 2.79 mA | 1.96 V | stage 1 turns on at w0 |
+
+The peak is stage 0's saturation current plus the footer enable charging 16 footer gates (about
+1.3 pF) in the same nanosecond. Stage 1 meets a VVDD within 1% of VDD, so a weaker driver on HDR_N1
+cannot lower the peak at ff. That change was not run for that reason.
+
+Attempts, each run with the wake bench (`signoff sim signoff/dpram.toml wake --corner CORNER`,
+2026-12-24, the 82 ns bench of seq-05):
+
+| Attempt | Change | ff_1v98_70: rush (i_wake_peak_ma), t_wake_ns | ss_1v62_m20: t_wake_ns, VVDD at release, rush |
+|---|---|---|---|
+| first cut | stage 0 60 um, HDR_N1 on buf_8 | 10.34 mA, 41.1 ns (the first cut's published results) | 42.30 ns, 99.46 %, 4.25 mA |
+| 1 (kept) | stage 0 48 um | 8.90 mA (at 31.2 ns; 2.8 mA after w0), 41.02 ns | 42.29 ns, 99.45 %, 3.68 mA (2.47 mA after w0) |
+
+With 48 um the ss corner's stage 1 peak stays small (2.5 mA) because inside the macro VVDD is close
+to VDD at w0 even at ss; the 13.7 mA of the 20 pF deck does not appear. The time to the first read
+is set by the clock edges (port A's release at w0 + 1 cycle, port B's through its synchroniser),
+so t_wake does not move. If more margin is wanted, the next step is a weaker driver on FOOT_EN, so
+that the footer gates charge after stage 0's peak rather than during it (not run).

@@ -1,0 +1,86 @@
+# seq-05: the wake and retention benches, and their cost
+
+## Wake bench (benches/wake.sp, benches/measure_wake.py)
+The deck starts with `uic` from the bounding retention state that the stimulus generator writes:
+the pattern preset, VVDD and the bitlines at 0, VGND and every cell's low node at 0.3 V, and both
+ports' cycle latches set with a write latched (DR6, DR9). RST_N releases at 5 ns with SLEEP high,
+so the macro stays asleep. SLEEP falls at clock-to-Q after CLKA edge 2 (30.4 ns), w0 is edge 3, and
+both ports read one row every cycle from edge 3 on; the reads while READY is low must be ignored.
+The deck runs four transients with port B's clock and inputs moved by phb = 0, 2.5, 5 and 7.5 ns
+against CLKA (DR8). Each run ends at 82 ns: the limit of 50 ns falls at 80.4 ns, and the later
+port's first read is in by 72.7 ns at ss_1v62_m20.
+
+The post script reads the four `wrdata` files and prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| t_wake_ns | the later port's first correct read after SLEEP's fall, worst of the four runs |
+| t_wake_a_ns, t_wake_b_ns | the same for each port |
+| vvdd_release_pct | the lowest VVDD, in % of VDD, at any READY rising through VDD/2 (DR13: 95 % at ss) |
+| i_wake_peak_ma | the highest supply current from SLEEP's fall to the first READY: the header's rush (DR13: 10 mA at ff) |
+| i_supply_peak_ma | the highest supply current from SLEEP's fall to the end, the first reads included |
+
+SLEEP's fall (t0) is its last falling crossing of VDD/2, since the `uic` start can dip the pin
+through VDD/2 for picoseconds at t = 0 (benches-04), and SLEEP must be low at the end. A port's
+first correct read is the time from which all 16 DOUT bits hold the expected word (above 0.7 VDD
+or below 0.3 VDD) to the end of the run. It is interpolated between the last sample with a bad bit
+and the next, so the figure does not depend on the simulator's time points. The script fails and
+prints no figure on a missing or garbled file, a port whose word is wrong at the end, or a
+missing edge.
+
+## Retention bench (benches/retention.sp)
+RST_N low holds the sequencer in the retention state in which sleep entry ends (header and footer
+off, ISO and WLCLAMP on, ASLEEP high), and the clocks are stopped. The array holds a checkerboard.
+Each cell's high node is set by `.ic` and its low node is left free, so that the operating point
+gives VVDD and VGND their equilibria. A 2 us transient follows, and the macro's own supply is
+averaged over its last 0.5 us. i_ret_na is printed only when the charge still moving on VVDD and
+VGND is small (DR9): C dV/dt under 2% of the current, with C at its upper bound, 25 pF on VVDD
+(DR13) and 5 pF on VGND (16 footer drains, 256 cells and the grid).
+
+The clamp's worth is shown by two lone columns (a dpram_slice with its two precharge cells), each
+on its own supply in the same retention state. The stimulus' column has its footer off, so the
+clamp sets its VGND; the deck's second column has its footer on. Both are in the same operating
+point and transient.
+
+## Cost
+CPU time is `time` around `signoff sim signoff/dpram.toml BENCH --corner CORNER` (user and system),
+2026-12-24, with other workers' ngspice runs on the machine. Two runs of the same wake deck at
+ss_1v62_m20 took 11.2 and 12.9 minutes, so the figures below carry about 15% of noise.
+
+| Bench, corner | Before | After | What changed |
+|---|---|---|---|
+| wake, ss_1v62_m20 | 13.4 min | 11.2 min (12.9 in a second run) | four runs end at 82 ns instead of 100 ns; no reload before the first run |
+| wake, ff_1v98_70 | not measured | 13.9 min | as above |
+| retention, ff_1v98_70 | 11.4 min | 3.2 min | one operating point instead of two; `.option noopiter` |
+
+Figures before and after are equal. The wake figures at ss_1v62_m20, per run, match to the last
+digit printed (phase 0: t_wake_a 32.262, t_wake_b 42.295 ns, rush 4.162 mA, supply peak 7.182 mA),
+since the runs are the same to 82 ns. The interpolated first read moved t_wake_ns from 42.323 to
+42.295 ns (the old script on the same waveforms). Retention at ff_1v98_70: i_ret_na 17.258,
+vgnd_ret_mv 200.51, vvdd_ret_mv 61.82, i_column_footer_off_na 0.82602 and i_column_footer_on_na
+1.4062 before and after.
+
+Where the wake bench's time goes (one run, phase 0, ss_1v62_m20, to 85 ns, `rusage`): the netlist
+takes about 48 s to load, once a deck, and the transient 142 s in 4,044 Newton iterations over 800
+time points. The first nanosecond from `uic` costs 8 to 10 s, and the 30 ns of retention before SLEEP
+falls about a third of the transient. What was tried on that run:
+
+| Change | CPU of the transient | Figures | Kept |
+|---|---|---|---|
+| tstep 0.5 ns instead of 0.2 ns (the step bound) | 4% less | rush peak read 8% low (3.82 against 4.16 mA), the peak falling between points | no |
+| `.option reltol=2e-3` | 7% less | rush +4%, supply peak -8% | no |
+| `.option trtol=14` | 3% more | moved | no |
+| port B's four sources moved by `alter` on their PWL points instead of `alterparam` and `reset` (whole bench) | the same | equal | no: a reset costs little |
+
+The bench stays at about 11 minutes, short of the 8 minutes aimed at. What is left is the four
+82 ns transients themselves. A shorter lead-in in the wake stimulus would cut it further: SLEEP can
+fall after CLKA edge 1 rather than edge 2, since the reset synchroniser releases at edge 1, which
+saves 10 ns of each run, about a tenth of its CPU (estimate, not run).
+
+For the retention bench the operating point was the cost: the plain Newton attempt on the floating
+VVDD fails before gmin stepping starts. Of 330 s of CPU for one operating point and one 2 us
+transient, the operating point took 256 s with the plain attempt and 102 s with `noopiter`; the
+transient took 16 s. The second transient of the first cut (the lone column's footer switched on
+and a new operating point) is replaced by the second column. Switching the footer on in the same
+transient (`stop`, `alter`, `resume`) was tried and dropped: the column's floating bitlines settle
+over microseconds, and its current was still 1.8% high 2 us later.
