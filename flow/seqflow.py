@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Place and route dpram_seq with the kit's stock OpenROAD flow and print its slacks and violations.
-
-Runs ORFS (make -f $FLOW_HOME/Makefile) on flow/seq/config.mk with the gate netlist that rtl/ writes
-(the one simulated in SPICE), timed at the slow and fast Liberty corners with the SDC's 5% derate,
-into BUILD/flow. Then prints, from the flow's own metrics:
-    setup_slack_ns = worst setup slack after the final stage, over both corners
-    hold_slack_ns = worst hold slack after the final stage, over both corners
-    route_violations = detailed-route DRC errors plus antenna-violating nets
-Exits non-zero when the flow fails or a figure is missing.
-"""
+"""OpenROAD flow of dpram_seq."""
 import argparse
 import json
 import os
@@ -55,6 +46,7 @@ def main(argv=None):
     ap.add_argument("--build", required=True, help="build folder (build/seq)")
     ap.add_argument("--cores", default="2")
     a = ap.parse_args(argv)
+
     flow_home = os.environ.get("FLOW_HOME")
     work = os.path.join(os.path.abspath(a.build), "flow")
     try:
@@ -63,6 +55,8 @@ def main(argv=None):
         if not os.path.isfile(a.netlist):
             raise FlowError(f"missing netlist {a.netlist}")
         os.makedirs(work, exist_ok=True)
+
+        # run the flow to finish
         cmd = ["make", "-f", os.path.join(flow_home, "Makefile"),
                f"DESIGN_CONFIG={os.path.join(HERE, 'seq', 'config.mk')}",
                f"WORK_HOME={work}", f"SEQ_NETLIST={os.path.abspath(a.netlist)}",
@@ -71,10 +65,12 @@ def main(argv=None):
             rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT).returncode
         if rc != 0:
             raise FlowError(f"the flow exited {rc}; see {work}/run.log")
+
         setup, hold, viol = read_metrics(os.path.join(work, "logs", "sky130hd", "dpram_seq", "base"))
     except FlowError as e:
         print(f"seqflow: {e}", file=sys.stderr)
         return 2
+
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"route_violations = {viol}")

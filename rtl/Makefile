@@ -1,10 +1,8 @@
-# dpram_seq: the always-on power-mode sequencer.
-#   make -C rtl            synthesise: build/seq/dpram_seq.v (gates) and build/seq/dpram_seq.sp (SPICE)
-#   make -C rtl seqbench   Icarus bench, RTL and gates: prints failures = N, unknown_outputs = N
-#   make -C rtl seqflow    stock OpenROAD flow on the gate netlist: prints setup_slack_ns, hold_slack_ns,
-#                          route_violations (build/seq/flow/)
+# Power-mode sequencer
+#   make -C rtl            synthesise build/seq/dpram_seq.v (gates) and build/seq/dpram_seq.sp (SPICE)
+#   make -C rtl seqbench   Icarus bench on the RTL and the gates
+#   make -C rtl seqflow    stock OpenROAD flow on the gate netlist (build/seq/flow/)
 #   make -C rtl test       pytest of the scripts (tests/test_seq*.py)
-# Needs PDK_ROOT (sky130A), yosys with read_slang, iverilog, python3; seqflow needs FLOW_HOME (ORFS).
 
 REPO      ?= $(abspath $(CURDIR)/..)
 BUILD     ?= $(REPO)/build/seq

@@ -1,7 +1,4 @@
 // Power-mode sequencer
-//
-// The synchroniser flops are cleared asynchronously while the CLKA-domain wake flag or RST_N is
-// low, so that a 1 left in them by a sleep with CLKB stopped cannot release port B at w0.
 module dpram_seq #(
   parameter int WAKE_CYCLES = 1  // CLKA edges from w0 to port A's release, at least 1
 ) (
@@ -19,33 +16,21 @@ module dpram_seq #(
   output logic       READY_B,
   output logic       ASLEEP
 );
-  // ---- reset synchroniser, CLKA domain: asserts at once, releases on the second CLKA edge.
+  // reset synchroniser, CLKA domain
   // D is RST_N itself (1 whenever the flop is not held reset), which saves a tie cell.
   logic rst_q1, rst_a_n;
   always_ff @(posedge CLKA or negedge RST_N)
     if (!RST_N) {rst_a_n, rst_q1} <= 2'b00;
     else        {rst_a_n, rst_q1} <= {rst_q1, RST_N};
 
-  // ---- CLKA-domain state: one flop per output function. The five states and their flops:
-  //           rdy_a hold_a off wake_a bok
-  //   ACTIVE    1     0     0    1     1    both ports released (port B once synchronised)
-  //   E0        0     0     0    1     0    after e0: READY low
-  //   E0H       0     1     0    1     0    after an e0 in WAKE: READY low, port A still held
-  //   E1        0     1     0    0     0    after e1: ISO and WLCLAMP on, synchroniser cleared
-  //   OFF       0     1     1    0     0    after e2 (and in reset): header and footer off, ASLEEP
-  //   WAKE      0     1     0    1     1    after w0: header on, port A waits WAKE_CYCLES edges
-  // bok is 1 exactly in ACTIVE and WAKE, and hold_a & !wake_a exactly in E1 and OFF, so the
-  // next-state equations below read straight off the table:
-  //   ACTIVE -SLEEP-> E0 -> E1 -> OFF -!SLEEP-> WAKE -(WAKE_CYCLES edges)-> ACTIVE,
-  //   and WAKE -SLEEP-> E0H -> E1 (an edge that samples SLEEP=1 before port A's release acts as
-  //   e0 but leaves port A isolated: it was never released).
+  // CLKA-domain state, one flop an output function (encoding in seq-00)
   logic rdy_a;   // READY_A
   logic hold_a;  // ISO_A and WLCLAMP_A
   logic off;     // header stage 1 off, footer off (with SLEEP), ASLEEP
   logic wake_a;  // wake flag into the CLKB synchroniser; low clears it (and so holds port B)
   logic bok;     // port B may be ready: gates READY_B, drops it at e0
 
-  // wake_done: port A is released on this edge if in WAKE (always, for WAKE_CYCLES = 1)
+  // count edges in WAKE
   logic wake_done;
   generate
     if (WAKE_CYCLES > 1) begin : g_cnt
@@ -61,6 +46,7 @@ module dpram_seq #(
     end
   endgenerate
 
+  // next state
   logic rdy_a_d, hold_a_d, off_d, wake_a_d, bok_d;
   assign rdy_a_d  = bok && !SLEEP && (!hold_a || wake_done);            // stay / enter ACTIVE
   assign hold_a_d = !bok || (hold_a && (SLEEP || !wake_done));          // held but in ACTIVE, E0
@@ -76,16 +62,18 @@ module dpram_seq #(
       rdy_a <= rdy_a_d; hold_a <= hold_a_d; off <= off_d; wake_a <= wake_a_d; bok <= bok_d;
     end
 
-  // ---- CLKB synchroniser, cleared asynchronously while the wake flag or RST_N is low
+  // CLKB synchroniser
+  // Clear it while the wake flag is low, so that a 1 left by a sleep with CLKB stopped cannot
+  // release port B at w0.
   logic sync_clr_n, sync_q1, rel_b;
   assign sync_clr_n = wake_a && RST_N;
   always_ff @(posedge CLKB or negedge sync_clr_n)
     if (!sync_clr_n) {rel_b, sync_q1} <= 2'b00;
     else             {rel_b, sync_q1} <= {sync_q1, wake_a};
 
-  // ---- outputs
-  // Header stage 0 and footer follow SLEEP's fall at once while the header is off; reset (rst_a_n
-  // low) holds both off whatever SLEEP is.
+  // outputs
+  // Header stage 0 and the footer follow SLEEP's fall without a clock edge while the header is
+  // off. Reset holds both off whatever SLEEP is.
   logic hdr0_n, hdr1_n, foot_on, hold_b, rdy_b;
   assign hdr0_n  = off && (SLEEP || !rst_a_n);
   assign foot_on = !hdr0_n;
@@ -93,7 +81,7 @@ module dpram_seq #(
   assign hold_b  = !rel_b;
   assign rdy_b   = rel_b && bok;
 
-  // Kit buffers drive the outputs in synthesis (DPRAM_SEQ_KIT_DRIVERS); RTL simulation sees wires.
+  // drive the outputs
 `ifdef DPRAM_SEQ_KIT_DRIVERS
   sky130_fd_sc_hd__buf_8 u_hdr1  (.A(hdr1_n),  .X(HDR_N[1]));   // header stage 1 gate, ~500 um pfet
   sky130_fd_sc_hd__buf_4 u_hdr0  (.A(hdr0_n),  .X(HDR_N[0]));   // header stage 0 gate

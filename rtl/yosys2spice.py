@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON gate netlist of sky130_fd_sc_hd cells as one SPICE subcircuit.
-
-Each instance is called with its pins in the order of the kit's own SPICE subcircuit, the cell
-supply pins tied to the subcircuit's rails (VPWR and VPB to VDD, VGND and VNB to VSS). The kit's
-SPICE is read only for pin orders and is never included in the output. The subcircuit's ports are
-given on the command line, in order, and must be exactly the module's ports (bus bits as NAME<i>)
-plus the two rails.
-
-    yosys2spice.py NETLIST.json KIT.spice TOP OUT.sp --ports CLKA CLKB ... VDD VSS
-"""
+"""Yosys netlist to SPICE subcircuit."""
 import argparse
 import json
 import re
@@ -16,7 +7,7 @@ import sys
 
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
-# Cells that carry no logic and that the transistor runs never need.
+# physical-only cells
 PHYSICAL_ONLY = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap|tap|diode)")
 
 
@@ -32,6 +23,7 @@ def kit_pin_orders(spice_text):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+
     pins = {}
     for line in lines:
         words = line.split()
@@ -54,7 +46,8 @@ def net_names(module):
     """Map every bit number to one name: port bits first, then public nets, then hidden ones."""
     names = {}
     ports = module.get("ports", {})
-    # SPICE folds case: foot_en and FOOT_EN are one node, so names are compared in lower case.
+
+    # Compare names in lower case, because SPICE folds case (foot_en and FOOT_EN are one node).
     for pname, port in ports.items():
         bits = port["bits"]
         for i, bit in enumerate(bits):
@@ -67,6 +60,8 @@ def net_names(module):
             if nm.lower() in (n.lower() for n in names.values()):
                 raise NetlistError(f"port name {nm} differs from another only in case")
             names[bit] = nm
+
+    # name the internal nets
     taken = {n.lower() for n in names.values()}
     items = sorted(module.get("netnames", {}).items(),
                    key=lambda kv: (kv[1].get("hide_name", 0), kv[0]))
@@ -94,6 +89,7 @@ def convert(netlist, kit_pins, top, ports):
     module = modules[top]
     names = net_names(module)
 
+    # check the requested ports
     module_ports = []
     for pname, port in module.get("ports", {}).items():
         n = len(port["bits"])
@@ -104,6 +100,7 @@ def convert(netlist, kit_pins, top, ports):
     if "VDD" not in ports or "VSS" not in ports:
         raise NetlistError("--ports must name the rails VDD and VSS")
 
+    # write each cell in the kit's pin order
     out = [f".subckt {top} {' '.join(ports)}"]
     cells = module.get("cells", {})
     if not cells:
@@ -145,6 +142,7 @@ def convert(netlist, kit_pins, top, ports):
         short = ctype[len(CELL_PREFIX):]
         counts[short] = counts.get(short, 0) + 1
     out.append(f".ends {top}")
+
     summary = ", ".join(f"{n} {c}" for c, n in sorted(counts.items()))
     head = [f"* {top}: {len(cells)} sky130_fd_sc_hd cells ({summary})",
             "* Written by rtl/yosys2spice.py from the Yosys netlist; the kit cells are not included.",

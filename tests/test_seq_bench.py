@@ -1,4 +1,4 @@
-"""Tests of tests/seq/run_seqbench.py, the Icarus bench runner of dpram_seq."""
+"""Sequencer bench runner tests."""
 import importlib.util
 import os
 import shutil

@@ -1,4 +1,4 @@
-"""Tests of flow/seqflow.py's reading of the OpenROAD flow's metrics."""
+"""Sequencer flow metric tests."""
 import importlib.util
 import json
 import os

@@ -1,4 +1,4 @@
-"""Tests of rtl/yosys2spice.py: the Yosys JSON netlist to SPICE subcircuit writer."""
+"""Yosys to SPICE writer tests."""
 import importlib.util
 import json
 import os

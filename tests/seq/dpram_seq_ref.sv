@@ -1,8 +1,4 @@
-// Reference model of dpram_seq for its bench: the "Domains and modes" table written as events,
-// independent of the RTL's flop encoding. Outputs change at the edge (zero delay); the bench
-// compares them with the design only where both have settled.
-// Port B's release is a window: a CLKB edge less than GUARD after the wake flag rose may or may
-// not be caught by the synchroniser, so the model gives the earliest and the latest release.
+// dpram_seq reference model
 `timescale 1ns/1ps
 module dpram_seq_ref #(
   parameter int  WAKE_CYCLES = 1,

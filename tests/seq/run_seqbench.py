@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Run the dpram_seq bench in Icarus on the RTL and on the gate netlist, and print the totals.
-
-Three runs: RTL with WAKE_CYCLES=1 (the default), RTL with WAKE_CYCLES=3, and the Yosys gate
-netlist on the kit's functional Verilog models (100 ps flop delay). Each run of
-tests/seq/tb_dpram_seq.sv ends with "seqbench: checks N failures N unknown_outputs N".
-Prints one line a run, then "failures = N" and "unknown_outputs = N" summed over the runs.
-Exits 0 when every run compiled, ran and reported; non-zero when any did not (a check that can't
-run fails). The counts themselves are judged by whoever reads them.
-"""
+"""Icarus runs of the dpram_seq bench."""
 import argparse
 import os
 import re
@@ -64,12 +56,14 @@ def main(argv=None):
     ap.add_argument("--timeout", type=int, default=300, help="seconds a step")
     a = ap.parse_args(argv)
 
+    # RTL at two wake settings, then the gates
     bench = [os.path.join(HERE, "dpram_seq_ref.sv"), os.path.join(HERE, "tb_dpram_seq.sv")]
     kit = [os.path.join(a.kit_verilog, "primitives.v"),
            os.path.join(a.kit_verilog, "sky130_fd_sc_hd.v")]
     runs = [("rtl_wake1", [a.rtl] + bench, ["WAKE_CYCLES=1"]),
             ("rtl_wake3", [a.rtl] + bench, ["WAKE_CYCLES=3"]),
             ("gates", kit + [a.gates] + bench, ["GATES", "FUNCTIONAL", "UNIT_DELAY=#0.1"])]
+
     total_f = total_u = 0
     try:
         for f in [a.rtl, a.gates] + bench + kit:
@@ -84,6 +78,7 @@ def main(argv=None):
     except (BenchError, OSError, subprocess.TimeoutExpired) as e:
         print(f"seqbench: could not run: {e}", file=sys.stderr)
         return 2
+
     print(f"failures = {total_f}")
     print(f"unknown_outputs = {total_u}")
     return 0

@@ -1,10 +1,4 @@
-// Self-checking bench of dpram_seq (RTL or gate netlist) against tests/seq/dpram_seq_ref.sv.
-// Prints, at the end:  seqbench: checks N failures N unknown_outputs N
-// +define+WAKE_CYCLES=N sets the design's and model's wake parameter (RTL only; gates use 1).
-// Scenarios: reset at power-up with SLEEP unknown, sleep entry and exit with CLKB stepped against
-// CLKA and at other periods, SLEEP pulses and SLEEP during wake, CLKB stopped before entry and
-// restarted after wake (also with the synchroniser holding 1 when CLKB stops), CLKA stopped in
-// retention, reset in every state (nine cases) with SLEEP at 0 and at 1, and a seeded random run.
+// dpram_seq self-checking bench
 `timescale 1ns/1ps
 `ifndef WAKE_CYCLES
 `define WAKE_CYCLES 1
@@ -35,7 +29,7 @@ module tb_dpram_seq;
     .iso_b_early(m_isob_e), .iso_b_late(m_isob_l), .ready_b_early(m_rdyb_e),
     .ready_b_late(m_rdyb_l), .in_wake(m_in_wake), .t_w0(m_t_w0));
 
-  // ---------------- clocks
+  // clocks
   bit  clka_en = 1;
   initial begin
     CLKA = 0;
@@ -61,7 +55,7 @@ module tb_dpram_seq;
     clkb_gen++; CLKB = 0;
   endtask
 
-  // ---------------- checking
+  // checking
   int  checks = 0, failures = 0, nmsg = 0;
   bit  check_on = 0;
   logic [10:0] unknown_seen = '0;  // outputs (bits as in `o` below) ever seen X or Z
@@ -142,7 +136,7 @@ module tb_dpram_seq;
     iso_b_prev = ISO_B;
   end
 
-  // ---------------- stimulus helpers
+  // stimulus helpers
   task automatic edges(int n); repeat (n) @(posedge CLKA); endtask
   task automatic set_sleep(logic v); @(posedge CLKA); #(TCQ); SLEEP = v; endtask
   // Reset pulse starting `at` ns after the next CLKA edge, `len` ns long, SLEEP = s meanwhile.

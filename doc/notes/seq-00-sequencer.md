@@ -1,7 +1,7 @@
 # seq-00: the power-mode sequencer, dpram_seq
 
 What it is, how it is built and checked, and what was run. Sources: `rtl/dpram_seq.sv`,
-`rtl/synth.tcl`, `rtl/yosys2spice.py`, `rtl/Makefile`, `tests/seq/`, `tests/test_seq_*.py`.
+`rtl/synth.tcl`, `rtl/yosys2spice.py`, `rtl/Makefile`, `flow/`, `tests/seq/`, `tests/test_seq_*.py`.
 
 ## Behaviour (architecture "Domains and modes", DR7, DR8, DR10)
 | Event | Outputs |
@@ -30,7 +30,31 @@ Choices made where the table is silent:
 - RST_N must not rise within a flop's recovery window of a CLKA edge: a reset synchroniser resolves
   it, one cycle either way.
 
+## State encoding
+The CLKA domain holds one flop for each output function, so that every output is a flop or a
+gate on flops. The five flops encode six states:
+
+| State | rdy_a | hold_a | off | wake_a | bok | Meaning |
+|---|---|---|---|---|---|---|
+| ACTIVE | 1 | 0 | 0 | 1 | 1 | both ports released (port B once synchronised) |
+| E0 | 0 | 0 | 0 | 1 | 0 | after e0, READY low |
+| E0H | 0 | 1 | 0 | 1 | 0 | after an e0 taken in WAKE, READY low and port A still held |
+| E1 | 0 | 1 | 0 | 0 | 0 | after e1, ISO and WLCLAMP on, synchroniser cleared |
+| OFF | 0 | 1 | 1 | 0 | 0 | after e2 and in reset, header and footer off, ASLEEP |
+| WAKE | 0 | 1 | 0 | 1 | 1 | after w0, header on, port A waits WAKE_CYCLES edges |
+
+The transitions are ACTIVE to E0 on SLEEP, then E1 and OFF on the next two edges, OFF to WAKE once
+SLEEP is low, and WAKE to ACTIVE after WAKE_CYCLES edges. An edge that samples SLEEP = 1 in WAKE
+leads to E0H and then E1. Because bok is 1 in ACTIVE and WAKE only, and hold_a with wake_a low
+marks E1 and OFF only, the next-state equations in the RTL read directly off this table.
+
+The two CLKB synchroniser flops are cleared asynchronously while the wake flag or RST_N is low. A
+sleep with CLKB stopped can otherwise leave a 1 in them that releases port B at w0.
+
 ## Build (make -C rtl)
+The build needs PDK_ROOT (sky130A), Yosys with read_slang, Icarus Verilog and python3, and the flow
+target also needs FLOW_HOME (the OpenROAD flow scripts).
+
 | Target | Output |
 |---|---|
 | `make -C rtl` (= `netlist`) | `build/seq/dpram_seq.v` (gates), `build/seq/dpram_seq.sp` (`.subckt dpram_seq CLKA CLKB SLEEP RST_N HDR_N0 HDR_N1 FOOT_EN ISO_A ISO_B WLCLAMP_A WLCLAMP_B READY_A READY_B ASLEEP VDD VSS`), `dpram_seq.json`, `synth.stat`, `synth.log` |
@@ -38,12 +62,63 @@ Choices made where the table is silent:
 | `make -C rtl seqflow` | stock OpenROAD flow (ORFS, sky130hd) on `build/seq/dpram_seq.v`, into `build/seq/flow/`; prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
 | `make -C rtl test` | pytest of the converter, the bench runner and the flow's metric reader |
 
-Yosys (read_slang) maps to sky130_fd_sc_hd at tt_025C_1v80 with dfflibmap and ABC (lpflow and
-probe cells excluded); the output drivers are kit cells instantiated in the RTL under
-`DPRAM_SEQ_KIT_DRIVERS`: buf_8 on HDR_N1 and FOOT_EN, buf_4 on HDR_N0, ISO_A/B and WLCLAMP_A/B,
-buf_2 on READY_A/B and ASLEEP. 32 cells: 9 flops (7 dfrtp_1, 2 dfstp_1), 13 gates, 10 buffers;
-no tap, fill or decap cells. The SPICE writer calls each cell with the kit's pin order
-(VPWR = VPB = VDD, VGND = VNB = VSS) and does not include the kit's SPICE.
+Yosys (read_slang) runs `rtl/synth.tcl` with PDK_ROOT, SEQ_OUT (the output folder) and SEQ_TOP_V
+(the RTL file) set by the Makefile. It maps to sky130_fd_sc_hd at tt_025C_1v80, the flops first with
+dfflibmap (dfrtp for an asynchronous reset, dfstp for an asynchronous set), then the logic with ABC
+(lpflow and probe cells excluded). A constant that remains is tied to a conb_1 cell, not to a rail,
+and the cells and nets get short enumerated names. The output drivers are kit cells instantiated in
+the RTL under `DPRAM_SEQ_KIT_DRIVERS`, and without the define (RTL simulation) the outputs are
+wires. The drivers are buf_8 on HDR_N1 and FOOT_EN, buf_4 on HDR_N0, ISO_A/B and WLCLAMP_A/B, buf_2
+on READY_A/B and ASLEEP. 32 cells: 9 flops (7 dfrtp_1, 2 dfstp_1), 13 gates, 10 buffers; no tap,
+fill or decap cells. The SPICE writer (`rtl/yosys2spice.py`) calls each cell with the kit's pin
+order (VPWR = VPB = VDD, VGND = VNB = VSS) and reads the kit's SPICE only for those orders, never
+including it. The subcircuit's ports are given in order with `--ports` and must be exactly the
+module's ports plus VDD and VSS, with a bus bit written as its name and index (HDR_N0).
+
+## Bench
+`tests/seq/tb_dpram_seq.sv` drives the RTL or the gate netlist together with a reference model,
+`tests/seq/dpram_seq_ref.sv`. The model is the architecture's "Domains and modes" table written as
+events, independent of the RTL's flop encoding. Its outputs change at the clock edge with zero
+delay, so the bench compares only once both have settled, 0.5 ns after any input or clock event.
+Port B's release is a window in the model, because a CLKB edge less than GUARD (0.2 ns) after the
+wake flag rises may or may not be caught by the synchroniser. The model gives the earliest and the
+latest release, and the design must match one of them. `+define+WAKE_CYCLES=N` sets the wake
+parameter of the design and the model (RTL only, the gate netlist has 1). Each run ends with the
+line `seqbench: checks N failures N unknown_outputs N`.
+
+`tests/seq/run_seqbench.py` makes three runs (RTL with WAKE_CYCLES 1 and 3, the gates) and prints
+one line a run and then `failures` and `unknown_outputs` summed over them. It exits 0 when every
+run compiled, ran and reported, and 2 when any did not. The runner does not judge the counts: the
+sign-off reads them.
+
+## Flow
+`flow/seqflow.py` runs the stock OpenROAD flow scripts (`make -f $FLOW_HOME/Makefile ... finish`)
+with `flow/seq/config.mk`, setting SEQ_NETLIST, SEQ_FLOW_DIR and WORK_HOME (`build/seq/flow`). The
+flow places and routes the gate netlist that the SPICE netlist is written from, so what is timed
+and routed is what is simulated. It reads its figures from the flow's own metrics and exits 2 if
+the flow fails or a figure is missing:
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | worst setup slack after the final stage, over both corners |
+| hold_slack_ns | worst hold slack after the final stage, over both corners |
+| route_violations | detailed-route DRC errors plus antenna-violating nets |
+
+The corners are the kit's nearest Liberty corners on the safe side of the specification's range,
+ss at 1.60 V and -40 C and ff at 1.95 V and -40 C. The core is small and square (25% utilisation)
+to leave room for the tap cells and the power grid around 32 cells. `flow/seq/keep.tcl` sets
+dont_touch on the output drivers (u_*), which are sized for the macro's loads, so that the routed
+design keeps the drivers that the SPICE netlist simulates. The floorplan step sources it before it
+removes buffers.
+
+The SDC times CLKA and CLKB as unrelated 100 MHz clocks with a 5% derate early and late. SLEEP
+comes from a CLKA flop of the SoC, 0.3 ns to 3 ns after the edge, and SLEEP and RST_N are driven by
+a buf_2. RST_N is asynchronous and released through two CLKA flops, so its paths are bounded to
+5 ns with no hold check. The one crossing, the wake flag into the CLKB synchroniser (data and
+clear), is bounded to half a CLKB period, also with no hold check. Each output is timed in the
+domain that launches it and must be valid 2 ns before the next edge. The loads estimate the macro's
+gates: header stage 1 (480 um at L = 0.25), header stage 0 (60 um), 16 footer gates, 16 wordline
+clamp gates a port and the port logic.
 
 ## What was run
 - `make -C rtl seqbench`: RTL (WAKE_CYCLES 1 and 3) and the gate netlist on the kit's functional
