@@ -1,10 +1,4 @@
-"""Generates cells/dpram_macro.sp: the whole wearable-dpram macro, the level above the listed cells.
-
-Decks .include it (it is never a listed cell) together with the sequencer netlist that the Makefile
-synthesises (build/seq/dpram_seq.sp). Per port: port_ctrl, decoder, a replica row load, timer, and
-per column precharge, write_driver, dout_latch and an always-on isolation cell on DOUT. Sixteen
-dpram_slice columns share VGND; the periphery is on VVDD behind the header.
-"""
+"""Macro netlist generator (writes cells/dpram_macro.sp)."""
 import os
 import sys
 
@@ -26,8 +20,10 @@ def build():
     n.comment("power-mode sequencer (always on, sky130_fd_sc_hd, synthesised from rtl/dpram_seq.sv)")
     L.append("XSEQ CLKA CLKB SLEEP RST_N HDR_N0 HDR_N1 FOOT_EN ISO_A ISO_B WLCLAMP_A WLCLAMP_B "
              "READY_A READY_B ASLEEP VDD VSS dpram_seq")
+
     n.comment("header: VDD to the periphery supply VVDD")
     L.append("XHDR HDR_N0 HDR_N1 VVDD VDD header")
+
     n.comment("VVDD decoupling: thick nfet_01v8 gate capacitors, 10 x 10 um x 10 um at ~8.5 fF/um2 ="
               " ~8.5 pF; with the periphery's own ~3 pF it stays under the 25 pF of DR13")
     for i in range(10):
@@ -35,6 +31,7 @@ def build():
                  " $ decap: limits VVDD droop while 32 bitlines precharge")
     n.cap("VVDD", 200, "VVDD grid: ~2 mm of power strap over the periphery at 0.1 fF/um")
     n.cap("VGND", 100, "VGND grid: the array's ground straps, ~1 mm at 0.1 fF/um")
+
     for p in "AB":
         n.comment(f"port {p}")
         dins = " ".join(f"DIN{p}{i}" for i in range(N))
@@ -46,6 +43,7 @@ def build():
         L.append(f"XDEC{p} AL{p}0 AL{p}1 AL{p}2 AL{p}3 PDEN{p} WLEN{p} WLCLAMP_{p} {wls} RWL{p} "
                  f"VVDD VDD VSS decoder")
         L.append(f"XTIM{p} RWL{p} TSENSE{p} TDONE{p} VVDD VDD VSS timer")
+
         n.comment(f"replica row of port {p}: the gates of 16 cells' access pairs, as on a real row")
         for c in range(N):
             for s in range(2):
@@ -63,24 +61,26 @@ def build():
             L.append(f"XDL{p}{c} Q{p}{c} QB{p}{c} DO{p}{c} VVDD VSS dout_latch")
             L.append(f"XISO{p}{c} DO{p}{c} ISO_{p} VSS VSS VDD VDD DOUT{p}{c} "
                      f"sky130_fd_sc_hd__lpflow_inputiso0p_1 $ always-on: DOUT is 0 while isolated")
+
     n.comment("the array: 16 columns, mirrored pairs (DR3 track order BLA BLBA | VGND | BLBB BLB)")
     for c in range(N):
         wla = " ".join(f"WLA{r}" for r in range(N))
         wlb = " ".join(f"WLB{r}" for r in range(N))
         L.append(f"XCOL{c} {wla} {wlb} BLA{c} BLBA{c} BLB{c} BLBB{c} SAEA SAEB QA{c} QBA{c} QB{c} QBB{c} "
                  f"FOOT_EN VDD VVDD VGND VSS dpram_slice")
+
     n.comment("coupling between neighbouring columns: mirrored, so a port's line only faces the same"
               " port's line of the next column; ~45 um of parallel metal2 at minimum space, ~0.05 fF/um")
     for c in range(N - 1):
         a, b = (f"BLB{c}", f"BLB{c + 1}") if c % 2 == 0 else (f"BLA{c}", f"BLA{c + 1}")
         L.append(f"CX{c} {a} {b} 2.2f $ neighbour columns' facing bitlines")
+
     return n
 
 
 def main(out):
-    header = "dpram_macro: " + __doc__.strip("\n").split(":", 1)[1].strip("\n")
-    text = build().text()
-    write_subckt(out, "dpram_macro", PINS, header, text, "cells/gen/macro.py")
+    write_subckt(out, "dpram_macro", PINS, "The whole macro, the level above the listed cells",
+                 build().text(), "cells/gen/macro.py")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,4 @@
-"""Small helpers that write flat transistor-level SPICE for the periphery generators.
-
-Every MOSFET is a kit subcircuit called with X, sizes in um (the decks run with scale 1e-6), and
-junction areas from the drawn diffusion: a single-contacted end is 0.29 um long, a diffusion shared
-between two series devices 0.15 um. Periphery n-wells tie to VDD (architecture, Domains and modes).
-"""
+"""Periphery netlist helpers."""
 
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
 NSVT = "sky130_fd_pr__nfet_01v8"
@@ -25,6 +20,7 @@ class Netlist:
         self.pbody = pbody
 
     def comment(self, text):
+        self.lines.append("")
         self.lines.append(f"* {text}")
 
     def mos(self, kind, d, g, s, w, l=0.15, shared=False, why=""):
@@ -36,7 +32,7 @@ class Netlist:
             line += f" $ {why}"
         self.lines.append(line)
 
-    # --- static gates (supply vdd, ground VSS) -------------------------------------------
+    # static gates
     def inv(self, a, y, vdd, wp=0.84, wn=0.42, why="", l=0.15):
         self.mos("p", y, a, vdd, wp, l=l, why=why)
         self.mos("n", y, a, "VSS", wn, l=l)
@@ -67,18 +63,22 @@ class Netlist:
         """Level latch, transparent while en=1: clocked inverter in, inverter out, clocked
         inverter feedback. Storage node tag_x holds the complement of q."""
         x = f"{tag}_x"
-        # input clocked inverter: on while en=1
+
+        # input clocked inverter
         self.mos("p", f"{tag}_a", d, vdd, 0.63)
         self.mos("p", x, enb, f"{tag}_a", 0.63, shared=True)
         self.mos("n", x, en, f"{tag}_b", 0.42, shared=True)
         self.mos("n", f"{tag}_b", d, "VSS", 0.42)
+
         # output inverter
         self.inv(x, q, vdd, 0.63, 0.42)
-        # feedback clocked inverter: on while en=0
+
+        # feedback clocked inverter
         self.mos("p", f"{tag}_c", q, vdd, 0.42)
         self.mos("p", x, en, f"{tag}_c", 0.42, shared=True)
         self.mos("n", x, enb, f"{tag}_e", 0.42, shared=True)
         self.mos("n", f"{tag}_e", q, "VSS", 0.42)
+
         return x
 
     def cap(self, net, value_f, why):

@@ -48,6 +48,11 @@ self-timed cycle needs no clock-low phase; it takes about 2 ns at tt.
   their pfets' n-wells sit on VVDD, not VDD (column-00). This is open for layout.
 
 ## Sizes
+The generators call every MOSFET as a kit subcircuit (X), with sizes in um (the decks run with scale
+1e-6) and junction areas from the drawn diffusion. A single-contacted end is 0.29 um long, and a
+diffusion shared between two series devices 0.15 um. Periphery n-wells tie to VDD (architecture,
+Domains and modes).
+
 Gates are at minimum size on nfet_01v8_lvt and pfet_01v8 unless the netlist gives a load. The
 wordline drivers are 3.0/1.5 um (about 30 fF of access gates and wire), WLEN 4/2, WEN 6/3 and
 PCH_N 10/5 um (16 columns and their wire). SAE comes from a complex gate with 40 um pull-ups, which
@@ -60,5 +65,7 @@ port's line of the next column (DR3, 2.2 fF each, estimated). Each port has a po
 a replica row load (the gates of 32 access devices and 10 fF), a timer, and per bit a precharge,
 a write_driver, a dout_latch and an always-on sky130_fd_sc_hd__lpflow_inputiso0p_1 on DOUT (0 while
 isolated). READY_A and READY_B go from the sequencer to the port controls as well as to the pins.
-The header and about 8.5 pF of nfet_01v8 gate decap feed VVDD; the sequencer is the synthesised
-netlist.
+The header and about 8.5 pF of nfet_01v8 gate decap feed VVDD, on which the whole periphery runs,
+and the sixteen columns share VGND. The sequencer is the synthesised netlist. The macro is not a
+listed cell: decks include cells/dpram_macro.sp together with build/seq/dpram_seq.sp, which the
+Makefile synthesises.
