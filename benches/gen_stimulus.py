@@ -1,4 +1,4 @@
-"""Writes the whole-macro benches' stimuli, strobes and device under test."""
+"""Whole-macro bench stimulus generator."""
 import os
 import random
 import sys
@@ -9,7 +9,7 @@ from stimulus import Program, N, expected_reads, sources, cell_ic, write_strobes
 HERE = os.path.dirname(os.path.abspath(__file__))
 CB = [0x5555 if r % 2 == 0 else 0xAAAA for r in range(N)]
 
-# macro bench: the checkerboard with its diagonal inverted on A, its complement on B
+# macro bench
 MACRO_PRESET = [1 << r for r in range(N)]
 WORD_A = [CB[r] ^ (1 << r) for r in range(N)]
 WORD_B = [w ^ 0xFFFF for w in WORD_A]
@@ -33,11 +33,11 @@ WAKE_PRESET = [((0xA5C3 << r) | (0xA5C3 >> (N - r))) & 0xFFFF for r in range(N)]
 
 
 def macro_program():
-    """The macro bench's cycle program: its cases and their cycles are in the bench's note."""
+    """The macro bench's cycle program (benches-06)."""
     e0 = SLEEP_EDGE
     w0 = e0 + 5
 
-    # step CLKB where A writes beside B's reads and at B's collisions; elsewhere the edges coincide
+    # step CLKB against CLKA
     offsets = [0.0] * MACRO_CYCLES
     for k in range(20, 36):
         offsets[k] = CLKB_STEPS[k % len(CLKB_STEPS)]
@@ -59,8 +59,7 @@ def macro_program():
         else:
             p.read("B", k, k - 21)
 
-    # write every row on B while A reads each row's A word the cycle before
-    # (B reads row 15 in cycle 36, which frees A's slot for the first collision)
+    # write every row on B while A reads it the cycle before
     for i, row in enumerate(B_WRITE_ORDER):
         p.write("B", 37 + i, row, WORD_B[row])
         if row != N - 1:

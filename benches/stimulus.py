@@ -48,8 +48,10 @@ def pwl(name, changes, initial, shift=None):
         pts.append((t, level))
         pts.append((t + EDGE, v))
         level = v
+
     def when(t):
         return f"{t:.4f}n" if shift is None or t == 0.0 else f"{{{t:.4f}e-9+{shift}}}"
+
     items = [f"{when(t)} {'{vdd}' if v else '0'}" for t, v in pts]
     rows = [" ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
     return f"V{name} {name}_SRC 0 PWL(\n+ " + "\n+ ".join(rows) + ")"
@@ -110,7 +112,8 @@ def sources(prog, shift_b=None):
             t = prog.edge(port, k)
             put(f"CLK{port}", t, 1)
             put(f"CLK{port}", t + PERIOD / 2, 0)
-    # accesses, launched after the port's previous edge and held a cycle
+
+    # accesses
     # Take them in edge order: a release and the next access's launch share an instant, and the
     # later entry must be the launch, or CS falls and the access is lost.
     for port, k, op, row, word in sorted(prog.ops, key=lambda o: prog.edge(o[0], o[1])):
@@ -126,6 +129,7 @@ def sources(prog, shift_b=None):
         if op.startswith("w"):
             for i in range(N):
                 put(f"DIN{port}{i}", t0, (word >> i) & 1)
+
     # sleep and reset
     for k, level in prog.sleep:
         put("SLEEP", prog.edge("A", k) + LAUNCH, level)
@@ -133,6 +137,7 @@ def sources(prog, shift_b=None):
     for t_low, t_high in prog.rst_pulses:
         put("RST_N", t_low, 0)
         put("RST_N", t_high, 1)
+
     # one source and buffer a pin
     names = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB", "SLEEP", "RST_N"]
              + [f"ADDR{p}{i}" for p in "AB" for i in range(4)]

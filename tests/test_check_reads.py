@@ -1,4 +1,4 @@
-"""Tests of benches/check_reads.py, the post script that counts wrong bits in the macro benches."""
+"""Read checker tests."""
 import os
 import subprocess
 import sys

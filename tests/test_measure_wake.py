@@ -1,4 +1,4 @@
-"""Tests of benches/measure_wake.py, the wake bench's post script."""
+"""Wake bench post script tests."""
 import os
 import subprocess
 import sys

@@ -1,4 +1,4 @@
-"""Tests of the cycle programs and their memory model."""
+"""Cycle program tests."""
 import os
 import re
 import sys

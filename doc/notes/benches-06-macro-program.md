@@ -13,13 +13,14 @@ against CLKA's by 0, +0.3, -0.3, +0.6, -0.6, +1.0 and -1.0 ns in turn (k modulo 
 collisions by -0.3 and +0.3 ns. Everywhere else the two edges coincide: the ports' switching then
 shares the simulator's time steps, which makes those cycles cheaper (benches-07), and the same-row
 reads open both wordlines of a row at once. Every input is launched 0.3 ns after its port's previous
-edge, through a sky130_fd_sc_hd buffer, with 100 ps edges, and a read is strobed 8 ns after its own
-clock edge. A bit reads 1 above 0.7 VDD and 0 below 0.3 VDD, and anything between is wrong whatever
-was expected (benches/check_reads.py). The expected word of each read comes from a model of the
-memory in benches/stimulus.py: writes take effect at their edge in edge order, a write while READY
-is low changes nothing, and the generator refuses a program that the datasheet leaves undefined (a
-checked read of a row that the other port writes in the same cycle, two writes of one row in one
-cycle, two accesses of one port in one cycle, an access on a stopped CLKB).
+edge and held for one cycle, through a sky130_fd_sc_hd buffer, with 100 ps edges, and a read is
+strobed 8 ns after its own clock edge. A bit reads 1 above 0.7 VDD and 0 below 0.3 VDD, and anything
+between is wrong whatever was expected (benches/check_reads.py). The expected word of each read
+comes from a model of the memory in benches/stimulus.py: writes take effect at their edge in edge
+order, a write while READY is low changes nothing, and the generator refuses a program that the
+datasheet leaves undefined (a checked read of a row that the other port writes in the same cycle,
+two writes of one row in one cycle, two accesses of one port in one cycle, an access on a stopped
+CLKB).
 
 The run starts in retention: RST_N low, VVDD and every node but the cells at 0 V, the cells preset
 by .ic to word 1<<r in row r. RST_N rises at 5 ns, the reset synchroniser passes at edges 0 and 1,
@@ -61,7 +62,8 @@ switching before, with and after its own edge. B reads the row A wrote one cycle
 checks each of A's writes through the other port at once.
 
 **B writes while A reads (DR3, the other way).** In cycles 37-52 every B cycle is a write and A
-reads another row in 14 of them, with the edges together.
+reads another row in 14 of them, with the edges together. A skips row 15, which B reads in cycle 36,
+and that leaves A's cycle 44 free for the first collision.
 
 **Same row on both ports in one cycle.** Cycles 63-78 read every row on both ports on the same edge,
 so both wordlines of the row are open together, the case of the read noise margin row. The first
