@@ -53,10 +53,10 @@ signoff: all
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(JOBS) $$c || exit 1; done
 
 # Crossings of the specification's ranges (doc/crossings.md): the block benches at nominal (the
-# sense amplifier with a short mismatch run, its figure being a sigma), then the whole-macro ones.
+# sense amplifier with its row's 30-sample mismatch run), then the whole-macro ones.
 CROSS_CONFIG  := signoff/crossings/dpram_crossings.toml
 CROSSINGS     := x1_ss_1v98_m20,x2_ff_1v62_70,x3_sf_1v98_70,x4_fs_1v98_m20,x5_ss_1v62_m20_rc_low,x6_ff_1v98_70_rc_high
-CROSS_SAMPLES ?= 10
+CROSS_SAMPLES ?= 30
 MACRO_JOBS    ?= $(JOBS)
 CROSS_SIM     := signoff sim $(CROSS_CONFIG) --corner $(CROSSINGS)
 

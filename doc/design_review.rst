@@ -1,0 +1,205 @@
+Design review
+=============
+
+The findings of the design reviews, each with its failing case, its severity, the fix or the reason
+for none, and the bench, row or run that covers it. Severity is **high** where the case loses or
+corrupts data or misses a limit of the specification, **medium** where it misses a design budget or
+leaves a figure that cannot be measured, and **low** where it costs run time only. A row of the
+specification named as cover is judged at its corners by the whole ``signoff run``; a note named
+as cover holds the runs and their figures. Whatever is still open stands in ``signoff/pending``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Write data not latched: a SoC flop changes DIN 0.3-0.6 ns after the edge, inside the write
+       window, so write n stores word n+1.
+     - high
+     - port_ctrl latches CS, WE, ADDR and DIN, closed by the rising edge.
+     - macro bench: every input launched at edge + 0.3 ns and every written word read back (rows
+       function_typical and function).
+   * - DR2
+     - The previous row fires: WLEN rose while the predecode still held the last address.
+     - high
+     - Predecode returns to zero with the cycle latch; WLEN comes through a replica of the latch and
+       predecode path (PDR).
+     - macro bench: the address changes every cycle and every row is read on both ports.
+   * - DR3
+     - Port A's writes couple into port B's split (100-200 mV by the plan's estimate).
+     - high
+     - Track order BLA BLBA, VGND shield, BLBB BLB with the estimated coupling capacitors;
+       neighbouring columns mirrored.
+     - coupling bench: coupled_diff_mv 0.42-1.61 mV against the 20 mV budget at the five corners;
+       macro bench: A writes while B reads other rows with CLKB stepped 0, +-0.3, +-0.6, +-1 ns. To
+       be taken again on the extracted slice.
+   * - DR4
+     - Split timing ten times too long; a timer started from the clock mistracks the decoder.
+     - medium
+     - The timer starts from the replica wordline's far end; the sense tap was shortened (R3).
+     - access bench prints split_at_sae_mv at every corner (R3 below).
+   * - DR5
+     - The end of the cycle races the sense amplifier and the write; sense amplifiers fired on
+       writes.
+     - high
+     - Ordered end of cycle: timer, WLEN off, far-end wordline low and sense done, WEN off, precharge
+       on; SAE gated by the latched WE.
+     - macro bench: DOUT checked after writes on the same port; precharge after WEN (R2 below).
+   * - DR6
+     - Wake releases the wordlines with the periphery in a random state.
+     - high
+     - ISO holds each port's cycle latch reset at any VVDD; always-on clamps on every wordline; ports
+       released at least a cycle after the header is fully on.
+     - wake bench starts with both ports' cycle latches set and a write latched, VVDD and bitlines at
+       0, and reads back clean (row wakeup).
+   * - DR7
+     - Sleep entry on the edge that accepts the last access.
+     - high
+     - Entry over three CLKA edges (READY low; ISO and WLCLAMP; header and footer off, ASLEEP).
+     - seqbench (row sequencer_bench); macro bench writes on e0 and reads the row back after the
+       wake.
+   * - DR8
+     - Port B's first read after wake late or metastable.
+     - high
+     - Two-flop CLKB synchroniser started at w0, cleared while the CLKA wake flag is low.
+     - seqbench steps CLKB and stops it through sleep; wake bench steps CLKB over four phases and
+       prints the later port.
+   * - DR9
+     - Benches never reach retention at the cold corners.
+     - medium
+     - The wake bench starts from the bounding retention state by .ic; the retention bench prints
+       only once C dV/dt is under 2% of the current.
+     - wake and retention benches (rows wakeup and retention_current).
+   * - DR10
+     - Reset went straight to the awake state.
+     - high
+     - Reset forces the retention state, released through two CLKA flops, left only by the ordinary
+       wake.
+     - seqbench resets in every state; every macro run starts in reset over a preset pattern and
+       pulses RST_N in retention.
+   * - DR11
+     - Minimum-length pull-ups leak past the whole retention limit.
+     - high
+     - No pfet_01v8 shorter than 0.25 um on a path that leaks in retention (bitcell pull-ups,
+       header).
+     - retention bench, row retention_current; one-cell DC run in array-03.
+   * - DR12
+     - A minimum-length header cannot meet droop and leakage together.
+     - medium
+     - Header pfet_01v8 at L = 0.25 um, 540 um in two stages.
+     - power bench prints the lowest and mean VVDD droop; see pending dr12_header_droop.
+   * - DR13
+     - Wake, decap and rush did not fit.
+     - medium
+     - VVDD capacitance under 25 pF; staged header; release checked at 0.95 VDD.
+     - wake bench prints vvdd_release_pct and i_wake_peak_ma at ss, at ff; see pending
+       dr13_wake_rush.
+   * - DR14
+     - The model's C_BL and t_SAE would miss by 40-75%.
+     - medium
+     - C_BL from a small-signal run of the schematic column, I_read from a DC sweep, integrated over
+       the simulated wordline.
+     - not built: the error model is pending (error_model, model_agreement).
+   * - DR15
+     - CI over its time.
+     - low
+     - Benches cut to their cases (R4 below).
+     - the README records the whole signoff run's core-minutes.
+
+Second review of the plan
+-------------------------
+
+Cases found by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 1
+     - Port B's synchroniser keeps a stale 1 through a sleep with CLKB stopped, and releases port B
+       early.
+     - high
+     - Both CLKB synchroniser flops are cleared while the CLKA wake flag or RST_N is low (the
+       sequencer's RTL).
+     - seqbench sleeps with CLKB stopped and restarts it after the wake (row sequencer_bench);
+       planted fault seq_sync_not_cleared fails it; macro bench stops CLKB from cycle 53 to 60,
+       through the sleep, and reads every row back (row function).
+   * - Case 2
+     - The function row never wakes from real retention.
+     - high
+     - Every macro run starts in retention (RST_N low, VVDD at 0 V, a preset word in every row) and
+       reads all 16 rows on both ports after that wake.
+     - macro bench cycles 4-20 (row function, every corner).
+   * - Case 3
+     - A checkerboard cannot show address errors or swapped data bits.
+     - high
+     - A distinct word in every row: preset 1<<r, then each port writes 16 distinct irregular words
+       (checkerboard with its diagonal bit inverted, and its complement), each read back after all of
+       that port's writes.
+     - macro bench cycles 20-78 (row function); the argument per fault in the macro program's note.
+   * - Case 4
+     - A write into a row that the other port reads in the same cycle is never simulated.
+     - medium
+     - Four collisions, two a direction, at CLKB offsets -1.0, 0, -0.3 and +0.3 ns; the colliding
+       reads are undefined by the datasheet and not checked, the written words are read back later.
+     - macro bench cycles 27, 35, 44, 52 and their read-backs (row function).
+
+Review of the first cut
+-----------------------
+
+Findings from the netlists and waveforms of the first cut that met every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An access on the sleep-entry edge e1 still starts: at tt a write to row 9 on e1 drove BLBA0 to
+       0 V and a 0.89 V runt on WL9.
+     - high
+     - READY is latched in each port_ctrl with CS and gates the cycle start (GO = CS & READY & !ISO);
+       the latch takes READY low in the clock-low phase after e0.
+     - macro bench writes the complement into row 9 on e1 and reads the old word in cycles 54, 62 and
+       72 (row function, every corner); scratch runs of periphery-09 at tt and ff.
+   * - R2
+     - The precharge returns 50-120 ps before WEN falls (ss): precharge and write driver conduct
+       together for 42-127 ps at the deepest VVDD dip.
+     - medium
+     - The precharge's first stage is NOR(ACTD, WEN): PCH_N falls only after WEN.
+     - scratch runs of periphery-08: PCH_N 311 ps after WEN at ss, 172 ps at ff, no overlap; power
+       bench's droop (DR12).
+   * - R3
+     - SAE fires eight gate delays after the replica wordline: the split has clipped at 0 V
+       (1.41-1.44 V at sf), the input pair kicks the bitlines, and the offset was measured at the
+       wrong common mode.
+     - high
+     - The timer's first stage pulls down through 12 copies of the cell's read path; one complex gate
+       drives and holds SAE; SAE ends the read wordline; replica row driver and NAND3 scaled 3x and
+       5x.
+     - access bench prints split_at_sae_mv per port and the common mode at SAE, every corner;
+       senseamp bench at the firing common mode (row sense_offset_sigma); kickback in the sense
+       amplifier's note.
+   * - R4
+     - Sign-off cost: CI took 119 of its 120 minutes, the macro bench's 141 cycles dominating.
+     - medium
+     - Macro program cut to 79 cycles with every case (its note argues each); power and wake benches
+       shortened; retention bench at one operating point.
+     - ``time make signoff`` in CI, recorded in the README.
