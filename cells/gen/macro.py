@@ -17,18 +17,17 @@ PINS = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB"]
 def build():
     n = Netlist()
     L = n.lines
-    n.comment("power-mode sequencer (always on, sky130_fd_sc_hd, synthesised from rtl/dpram_seq.sv)")
+    n.comment("power-mode sequencer, always on")
     L.append("XSEQ CLKA CLKB SLEEP RST_N HDR_N0 HDR_N1 FOOT_EN ISO_A ISO_B WLCLAMP_A WLCLAMP_B "
              "READY_A READY_B ASLEEP VDD VSS dpram_seq")
 
-    n.comment("header: VDD to the periphery supply VVDD")
+    n.comment("periphery header")
     L.append("XHDR HDR_N0 HDR_N1 VVDD VDD header")
 
-    n.comment("VVDD decoupling: thick nfet_01v8 gate capacitors, 10 x 10 um x 10 um at ~8.5 fF/um2 ="
-              " ~8.5 pF; with the periphery's own ~3 pF it stays under the 25 pF of DR13")
+    n.comment("VVDD decoupling")
     for i in range(10):
         L.append(f"XDC{i} VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6"
-                 " $ decap: limits VVDD droop while 32 bitlines precharge")
+                 " $ 10 of 100 um2 at ~8.5 fF/um2: 8.5 pF, with the periphery's ~3 pF under DR13's 25 pF")
     n.cap("VVDD", 200, "VVDD grid: ~2 mm of power strap over the periphery at 0.1 fF/um")
     n.cap("VGND", 100, "VGND grid: the array's ground straps, ~1 mm at 0.1 fF/um")
 
@@ -44,11 +43,11 @@ def build():
                  f"VVDD VDD VSS decoder")
         L.append(f"XTIM{p} RWL{p} TSENSE{p} TDONE{p} VVDD VDD VSS timer")
 
-        n.comment(f"replica row of port {p}: the gates of 16 cells' access pairs, as on a real row")
+        n.comment(f"replica row of port {p}")
         for c in range(N):
             for s in range(2):
                 L.append(f"XRL{p}{c}_{s} VSS RWL{p} VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
-                         f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ replica access gate")
+                         f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one cell's access gate, as on a real row")
         n.cap(f"RWL{p}", 10, "replica wordline wire, as a real wordline")
         for r in range(N):
             n.cap(f"WL{p}{r}", 10, "wordline wire: 16 cells x ~3 um of metal at 0.2 fF/um")
@@ -62,18 +61,17 @@ def build():
             L.append(f"XISO{p}{c} DO{p}{c} ISO_{p} VSS VSS VDD VDD DOUT{p}{c} "
                      f"sky130_fd_sc_hd__lpflow_inputiso0p_1 $ always-on: DOUT is 0 while isolated")
 
-    n.comment("the array: 16 columns, mirrored pairs (DR3 track order BLA BLBA | VGND | BLBB BLB)")
+    n.comment("array, mirrored column pairs")
     for c in range(N):
         wla = " ".join(f"WLA{r}" for r in range(N))
         wlb = " ".join(f"WLB{r}" for r in range(N))
         L.append(f"XCOL{c} {wla} {wlb} BLA{c} BLBA{c} BLB{c} BLBB{c} SAEA SAEB QA{c} QBA{c} QB{c} QBB{c} "
                  f"FOOT_EN VDD VVDD VGND VSS dpram_slice")
 
-    n.comment("coupling between neighbouring columns: mirrored, so a port's line only faces the same"
-              " port's line of the next column; ~45 um of parallel metal2 at minimum space, ~0.05 fF/um")
+    n.comment("coupling between neighbouring columns")
     for c in range(N - 1):
         a, b = (f"BLB{c}", f"BLB{c + 1}") if c % 2 == 0 else (f"BLA{c}", f"BLA{c + 1}")
-        L.append(f"CX{c} {a} {b} 2.2f $ neighbour columns' facing bitlines")
+        L.append(f"CX{c} {a} {b} 2.2f $ same port's lines face: ~45 um of metal2 at ~0.05 fF/um")
 
     return n
 

@@ -1,4 +1,4 @@
-# benches-03: VVDD dips 82 mV under both ports' traffic at ss_1v62_m20
+# benches-03: VVDD dipped 82 mV under both ports' traffic at ss_1v62_m20
 
 **Seen:** the power bench (port A writes a random row while port B reads another, every cycle at
 100 MHz) now prints the header's droop over its last 8 cycles. At ss_1v62_m20 (`signoff sim
@@ -11,8 +11,6 @@ is the dip at the moments when both ports' decoders, precharge and sense amplifi
 current at once: the header's 540 um cannot follow a nanosecond spike, and the 8.5 pF of decap on
 VVDD carries it.
 
-**Fix:** not made yet; the row stays open as `dr12_header_droop` in signoff/pending. The next step
-is more decap (the wake budget DR13 allows up to 25 pF of VVDD capacitance in all), rechecked
-against the wake bench's release voltage and peak current, which a larger decap moves the wrong way.
-The macro bench at ss_1v62_m20 reads 0 bits wrong of 2,800 with the dip as it is (`signoff sim ...
-macro --corner ss_1v62_m20`, 2026-12-24).
+**Fix:** the precharge now waits for WEN's fall (periphery-08), and the header's stage 1 is 720 um
+instead of 480 um. The power bench at ss_1v62_m20 now prints a lowest VVDD 44.0 mV and a mean 5.5 mV
+below VDD, with no bit wrong of 128. The attempts and their figures are in seq-03.

@@ -50,3 +50,25 @@ evaluation of about 5,700 instances, and the number of iterations, which the tol
 is in the benches' files, and loosening a tolerance was not tried: it would change the accuracy of
 every sense decision that the macro bench judges. At 33 to 35 minutes a corner (the two corners
 run), the macro bench alone would take about 170 of the sign-off's 200 core-minutes at five corners.
+
+## Solver settings
+Copies of the power bench at tt_1v80_27 (first program of attempt 4, `tran 1n`, ngspice on a copy
+of the signoff deck with `rusage all`, 2026-12-24) tried the tolerances that the benches had left
+alone:
+
+| Setting | Newton iterations | CPU of the analysis | p_active_mw |
+|---|---|---|---|
+| as signed off | 7,441 | 301 s | 1.2463 |
+| `reltol=2e-3` | 5,993 | 251 s | 1.307 |
+| `trtol=14` | 6,085 | 289 s | 1.314 |
+
+Both moved the power figure by 5%, more than the 0.3% that the step limit moved it, so neither was
+kept. Dropping the `hsa` compatibility mode made the run slower, and `.option bypass=1` on the
+access bench broke its reads.
+
+## The cells of the repaired design
+The macro bench on the repaired cells (sense timing, precharge after WEN, READY gating, with the
+header's stage 1 still at 480 um), with five to seven ngspice runs at once (`signoff sim ... macro --corner CORNER`,
+2026-12-24), took 37.9 (fs_1v62_70), 41.5 (ss_1v62_m20), 41.6 (ff_1v98_70) and 47.8 min
+(sf_1v62_m20) of CPU, with 0 of 1,536 bits wrong at each. The whole sign-off's measured cost is in
+the README.

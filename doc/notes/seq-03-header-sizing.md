@@ -7,7 +7,7 @@ sequencer; HDR_N1 low turns stage 1 on at the next CLKA edge (w0). Both gates ar
 | Device | Size | Reason |
 |---|---|---|
 | stage 0 | 48 um / 0.25 um, 8 fingers | limits the supply current while VVDD charges from 0 (design review DR13, 10 mA at ff_1v98_70) |
-| stage 1 | 480 um / 0.25 um, 80 fingers | both stages together (528 um) droop 38.3 mV at 3 mA DC at ss_1v62_m20 (budget 50 mV, DR12) |
+| stage 1 | 720 um / 0.25 um, 120 fingers | VVDD dips 44.0 mV below VDD under both ports' traffic at ss_1v62_m20 (budget 50 mV, DR12; see below) |
 
 Both stages are at L = 0.25 um because the header leaks in retention with its gate and source on
 VDD. At ff_1v98_70 a pfet_01v8 leaks about 3 pA/um at L = 0.25 against 32 nA/um at L = 0.15 (DR11).
@@ -74,3 +74,27 @@ to VDD at w0 even at ss; the 13.7 mA of the 20 pF deck does not appear. The time
 is set by the clock edges (port A's release at w0 + 1 cycle, port B's through its synchroniser),
 so t_wake does not move. If more margin is wanted, the next step is a weaker driver on FOOT_EN, so
 that the footer gates charge after stage 0's peak rather than during it (not run).
+
+## Dip under traffic (DR12)
+The DC droop at 3 mA met the 50 mV budget with 528 um, but the power bench's lowest VVDD under both
+ports' traffic dipped 82.3 mV below VDD at ss_1v62_m20 (benches-03). Each attempt below is a
+`signoff sim signoff/dpram.toml power --corner ss_1v62_m20` run on a copy of the project with the one
+change, 2026-12-24 (schematic):
+
+| Attempt | Change | vvdd_droop_mv (lowest) | vvdd_mean_droop_mv | p_active_mw | bit_errors |
+|---|---|---|---|---|---|
+| first cut | stage 1 480 um, 8.5 pF decap, precharge on before WEN off | 82.31 | 7.36 | 0.9857 | 0 of 128 |
+| 1 | precharge waits for WEN (periphery-08) | 59.31 | 8.03 | 1.0545 | 0 of 128 |
+| 2 | as 1, with 20 decap devices (about 17 pF) | 51.83 | 8.05 | 1.0588 | 0 of 128 |
+| 3 | as 1, with 24 decap devices (about 20 pF) | 49.26 | 8.04 | 1.0576 | 0 of 128 |
+| 4 (kept) | as 1, stage 1 720 um, 8.5 pF decap | 43.96 | 5.49 | 1.0568 | 0 of 128 |
+
+Doubling the decap took off only 7.5 mV, so the dip is mostly the header's resistance times the
+periphery's current peak rather than charge drawn from VVDD's capacitance. A wider stage 1 lowers
+that resistance and leaves the wake's charge as it was. Attempt 3 met the budget by 0.7 mV with a
+VVDD capacitance near DR13's 25 pF bound, and was not kept.
+
+The 720 um stage 1 was checked at the other end of DR13 with the wake bench at ff_1v98_70: the
+rush before the first READY is 8.79 mA (8.90 with 480 um), t_wake 40.68 ns and VVDD at release
+99.43 %. Its off-current in retention grows with its width, to about 0.15 nA at ff_1v98_70 from
+the 0.103 nA of the DC deck above (scaled, not run).
