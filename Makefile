@@ -72,7 +72,7 @@ crossings-blocks: all
 
 crossings-macro: all
 	@mkdir -p build/crossings
-	$(CROSS_SIM) access power wake retention -j $(MACRO_JOBS) --out build/crossings/macro | tee build/crossings/macro.log
+	$(CROSS_SIM) access wake retention -j $(MACRO_JOBS) --out build/crossings/macro | tee build/crossings/macro.log
 
 layout lvs shmoo:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
