@@ -94,14 +94,18 @@ Review of the plan
    * - DR12
      - A minimum-length header cannot meet droop and leakage together.
      - medium
-     - Header pfet_01v8 at L = 0.25 um, 540 um in two stages.
-     - power bench prints the lowest and mean VVDD droop; see pending dr12_header_droop.
+     - Header pfet_01v8 at L = 0.25 um, stage 0 48 um and stage 1 720 um; the precharge waits for WEN
+       (R2).
+     - power bench at ss_1v62_m20 (signoff sim, 2026-12-24): lowest VVDD 44.0 mV below VDD against
+       the 50 mV budget, after four recorded attempts (the header's note); retention row for the
+       header's leakage.
    * - DR13
      - Wake, decap and rush did not fit.
      - medium
-     - VVDD capacitance under 25 pF; staged header; release checked at 0.95 VDD.
-     - wake bench prints vvdd_release_pct and i_wake_peak_ma at ss, at ff; see pending
-       dr13_wake_rush.
+     - VVDD capacitance about 11.5 pF (8.5 pF decap), under 25 pF; stage 0 48 um alone until w0;
+       release checked at 0.95 VDD.
+     - wake bench (row wakeup at ss_1v62_m20) prints VVDD at each port's release and the rush; at
+       ff_1v98_70 (signoff sim, 2026-12-24) the rush is 8.79 mA against 10 mA.
    * - DR14
      - The model's C_BL and t_SAE would miss by 40-75%.
      - medium
@@ -178,14 +182,14 @@ Findings from the netlists and waveforms of the first cut that met every row.
      - READY is latched in each port_ctrl with CS and gates the cycle start (GO = CS & READY & !ISO);
        the latch takes READY low in the clock-low phase after e0.
      - macro bench writes the complement into row 9 on e1 and reads the old word in cycles 54, 62 and
-       72 (row function, every corner); scratch runs of periphery-09 at tt and ff.
+       72 (row function, every corner); scratch runs at tt and ff in the READY note.
    * - R2
      - The precharge returns 50-120 ps before WEN falls (ss): precharge and write driver conduct
        together for 42-127 ps at the deepest VVDD dip.
      - medium
      - The precharge's first stage is NOR(ACTD, WEN): PCH_N falls only after WEN.
-     - scratch runs of periphery-08: PCH_N 311 ps after WEN at ss, 172 ps at ff, no overlap; power
-       bench's droop (DR12).
+     - scratch runs in the precharge note: PCH_N falls 311 ps after WEN at ss, 172 ps at ff, with no
+       overlap; power bench's dip (DR12).
    * - R3
      - SAE fires eight gate delays after the replica wordline: the split has clipped at 0 V
        (1.41-1.44 V at sf), the input pair kicks the bitlines, and the offset was measured at the
@@ -200,6 +204,8 @@ Findings from the netlists and waveforms of the first cut that met every row.
    * - R4
      - Sign-off cost: CI took 119 of its 120 minutes, the macro bench's 141 cycles dominating.
      - medium
-     - Macro program cut to 79 cycles with every case (its note argues each); power and wake benches
+     - Macro program cut from 141 to 79 cycles with every case (its note argues each), its edges
+       aligned where no case needs them apart, its largest step 1 ns; power and wake benches
        shortened; retention bench at one operating point.
-     - ``time make signoff`` in CI, recorded in the README.
+     - ``time make signoff`` in CI, recorded in the README; the 200 core-minutes are not met yet
+       (pending r4_signoff_cost, attempts in the macro bench's cost note).

@@ -27,7 +27,7 @@ set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clka] -to [get_clocks 
 set_false_path -hold -from [get_clocks clka] -to [get_clocks clkb]
 
 # estimated loads of the macro's gates
-set_load 1.5  [get_ports {HDR_N[1]}]
+set_load 2.2  [get_ports {HDR_N[1]}]
 set_load 0.15 [get_ports {HDR_N[0]}]
 set_load 0.5  [get_ports FOOT_EN]
 set_load 0.05 [get_ports {WLCLAMP_A WLCLAMP_B ISO_A ISO_B}]

@@ -117,7 +117,7 @@ a buf_2. RST_N is asynchronous and released through two CLKA flops, so its paths
 5 ns with no hold check. The one crossing, the wake flag into the CLKB synchroniser (data and
 clear), is bounded to half a CLKB period, also with no hold check. Each output is timed in the
 domain that launches it and must be valid 2 ns before the next edge. The loads estimate the macro's
-gates: header stage 1 (480 um at L = 0.25), header stage 0 (60 um), 16 footer gates, 16 wordline
+gates: header stage 1 (720 um at L = 0.25, 2.2 pF), header stage 0 (48 um), 16 footer gates, 16 wordline
 clamp gates a port and the port logic.
 
 ## What was run
