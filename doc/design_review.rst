@@ -38,14 +38,16 @@ Review of the plan
      - high
      - Track order BLA BLBA, VGND shield, BLBB BLB with the estimated coupling capacitors;
        neighbouring columns mirrored.
-     - coupling bench: coupled_diff_mv 0.42-1.61 mV against the 20 mV budget at the five corners;
-       macro bench: A writes while B reads other rows with CLKB stepped 0, +-0.3, +-0.6, +-1 ns. To
-       be taken again on the extracted slice.
+     - coupling bench (before the sense timing was repaired, 2026-12-24): coupled_diff_mv 0.42-1.61
+       mV against the 20 mV budget at the five corners; macro bench: A writes while B reads other
+       rows with CLKB stepped 0, +-0.3, +-0.6, +-1 ns. To be taken again on the extracted slice.
    * - DR4
      - Split timing ten times too long; a timer started from the clock mistracks the decoder.
      - medium
      - The timer starts from the replica wordline's far end; the sense tap was shortened (R3).
-     - access bench prints split_at_sae_mv at every corner (R3 below).
+     - access bench at every corner (CI, 2026-12-25): smallest split at SAE 170.6 mV at ss_1v62_m20
+       and 228.6 mV at sf_1v62_m20, 167.0-257.0 mV over the five corners, largest 294.4 mV at ff (R3
+       below).
    * - DR5
      - The end of the cycle races the sense amplifier and the write; sense amplifiers fired on
        writes.
@@ -116,7 +118,7 @@ Review of the plan
      - CI over its time.
      - low
      - Benches cut to their cases (R4 below).
-     - the README records the whole signoff run's core-minutes.
+     - the README records the whole signoff run's cost: 253 core-minutes in CI (R4 below).
 
 Second review of the plan
 -------------------------
@@ -198,14 +200,15 @@ Findings from the netlists and waveforms of the first cut that met every row.
      - The timer's first stage pulls down through 12 copies of the cell's read path; one complex gate
        drives and holds SAE; SAE ends the read wordline; replica row driver and NAND3 scaled 3x and
        5x.
-     - access bench prints split_at_sae_mv per port and the common mode at SAE, every corner;
-       senseamp bench at the firing common mode (row sense_offset_sigma); kickback in the sense
-       amplifier's note.
+     - access bench prints split_at_sae_mv per port and the common mode at SAE at every corner (170.6
+       mV at ss, 228.6 mV at sf, at least 167.0 mV everywhere in CI); senseamp bench at the firing
+       common mode (row sense_offset_sigma, 6.71-7.34 mV); kickback in the sense amplifier's note.
    * - R4
      - Sign-off cost: CI took 119 of its 120 minutes, the macro bench's 141 cycles dominating.
      - medium
      - Macro program cut from 141 to 79 cycles with every case (its note argues each), its edges
        aligned where no case needs them apart, its largest step 1 ns; power and wake benches
        shortened; retention bench at one operating point.
-     - ``time make signoff`` in CI, recorded in the README; the 200 core-minutes are not met yet
-       (pending r4_signoff_cost, attempts in the macro bench's cost note).
+     - ``time make signoff`` in CI: 253.0 core-minutes and 67.6 minutes of wall time (README); the
+       200 core-minutes are not met (pending r4_signoff_cost, three attempts in the macro bench's
+       cost note).

@@ -31,37 +31,72 @@ error model, the drawn slice and the sign-off's cost, among others.
 ## Results
 Every figure is from the **schematic**: the hand-written transistor netlists with estimated wire
 loads. Nothing is drawn or extracted yet, and no figure comes from the model, which is not built.
+Judged corners are in bold. The other figures are printed by the same benches for information.
 
-Runs named below, all on these sources (2026-12-25):
-- **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner.
-- **[S-A]** the same, 2026-12-24, on these cells but with the header's earlier sizes (stage 0
-  60 um, stage 1 480 um).
+Runs named below:
+- **[CI]** `signoff run signoff/dpram.toml`, whole, in `.ci/run` in a fresh clone with an empty
+  HOME, 2026-12-25, on commit 58dc06f (these sources but for the documents). Every row is judged at
+  its corners, and the mismatch rows use the kit's per-instance mismatch with fixed seeds. Its verdict
+  is SIGNOFF OPEN: everything that failed is on the pending list (the error model's row).
+- **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner, on the same
+  circuits, 2026-12-25.
 - **[S-1]** the same, 2026-12-24, on the cells before the sense timing was repaired.
 
 | Row (specification) | Limit | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
-| function_typical, function: macro.bit_errors | 0 bits | 0 | | | | | [S] |
-| function_coverage: macro.bits_checked | >= 768 | 1536 | | | | | [S] |
-| read_access: access.t_access_ns | <= 5 ns | 1.30 | 1.96 | 0.99 | 1.65 | 1.64 | [S-A] |
-| sense_offset_sigma: senseamp.offset_mv, sigma of 30 | <= 8 mV | 7.30 | 6.71 | 7.34 | 7.29 | 6.89 | [S-A] |
-| retention_current: retention.i_ret_na | <= 500 nA (stretch 200) | | | 17.39 | | | [S] |
-| wakeup: wake.t_wake_ns | <= 50 ns | | 41.59 | 40.68 | | | [S] |
-| active_power: power.p_active_mw | <= 1.5 mW | 1.340 | 1.057 | | | | [S] |
+| function_typical, function: macro.bit_errors | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
+| function_coverage: macro.bits_checked | >= 768 | **1536** | **1536** | **1536** | **1536** | **1536** | [CI] |
+| read_access: access.t_access_ns | <= 5 ns | **1.289** | **1.943** | **0.989** | **1.636** | **1.630** | [CI] |
+| sense_offset_sigma: senseamp.offset_mv, sigma of 30 | <= 8 mV | **7.30** | **6.71** | **7.34** | **7.29** | **6.89** | [CI] |
+| read_noise_margin: readnm.rnm_mv, worst of 20 | >= 80 mV | **352** | **370** | **308** | **280** | **366** | [CI] |
+| hold_noise_margin: holdnm.hnm_mv, worst of 20 | >= 100 mV | **605** | **536** | **618** | **465** | **554** | [CI] |
+| retention_current: retention.i_ret_na | <= 500 nA (stretch 200) | | | **17.39** | | | [CI] |
+| wakeup: wake.t_wake_ns | <= 50 ns | | **41.59** | 40.68 | | | [CI] ss, [S] ff |
+| active_power: power.p_active_mw | <= 1.5 mW | **1.340** | 1.057 | | | | [CI] tt, [S] ss |
+| model_agreement: model.split_error_pct | <= 10 % | not built (pending) | | | | | |
+| model_ber (stretch) | <= 1e-9 | not built (pending) | | | | | |
+| sequencer_bench: seqbench.failures | 0 | **0** (Icarus, RTL and gates) | | | | | [CI] |
+| sequencer_reset: seqbench.unknown_outputs | 0 | **0** | | | | | [CI] |
+| sequencer_setup_slack / hold_slack | >= 0 ns | **1.498 / 0.124** (slow and fast Liberty, 5% derate) | | | | | [CI] |
+| sequencer_route: seqflow.route_violations | 0 | **0** | | | | | [CI] |
 
 Figures that no row names, from the same benches:
 
 | Figure | Budget (design review) | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
-| access: split_at_sae_mv, smallest of port A / B | 150-250 at ss, sf; >= 100 | 217.8 / 219.2 | 170.9 / 171.5 | 258.1 / 259.0 | 230.1 / 231.5 | 167.2 / 167.6 | [S-A] |
-| power: bit_errors of 128 | 0 | 0 | 0 | | | | [S] |
+| access: split_at_sae_mv, smallest of port A / B | 150-250 at ss, sf; >= 100 | 217.9 / 218.0 | 170.6 / 171.2 | 257.0 / 258.3 | 228.6 / 230.7 | 167.0 / 167.4 | [CI] |
+| access: largest split at SAE, mV | <= 0.4 VDD | 244.8 | 189.2 | 294.4 | 258.7 | 185.7 | [CI] |
+| power: bit_errors of 128 | 0 | 0 | 0 | | | | [CI] tt, [S] ss |
 | power: VVDD lowest dip / mean droop, mV | <= 50 at ss (DR12) | 55.6 / 4.9 | 44.0 / 5.5 | | | | [S] |
-| wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.48 | 99.43 | | | [S] |
-| wake: rush before the first READY, mA | <= 10 at ff (DR13) | | 3.63 | 8.79 | | | [S] |
+| wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.48 | 99.43 | | | [CI] ss, [S] ff |
+| wake: rush before the first READY, mA | <= 10 at ff (DR13) | | 3.63 | 8.79 | | | [CI] ss, [S] ff |
 | retention: VGND / VVDD in retention, mV | VDD - VGND >= 1.25 V | | | 200.5 / 62.6 | | | [S] |
 | coupling: coupled_diff_mv | <= 20 (DR3) | 0.66 | 0.42 | 1.61 | 0.56 | 0.89 | [S-1] |
 
-The whole `signoff run` of CI judges every row at its corners; its figures and its cost are recorded
-here once it has run on these sources.
+The figures at the six crossings of the specification's ranges are in `doc/crossings.md`.
+
+## Sign-off cost
+| Run | Wall time | CPU, user plus sys | Limit |
+|---|---|---|---|
+| `time make signoff` in [CI], four jobs (at most four whole-macro runs at once), eight cores | 67.6 min (4,053 s) | 253.0 core-minutes (15,027 s user, 153 s sys) | 200 core-minutes |
+| the whole `.ci/run` in [CI] | 68.0 min (4,080 s) | | 120 min |
+
+The sign-off is 27% over its 200 core-minutes. Each ngspice run is one thread, so the time from its
+deck's writing to its log's last line, taken from the files in CI's run folders, gives roughly
+where the CPU went:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| macro | 5 corners | 177.0 (25.8-41.8 a corner) |
+| access | 5 corners | 33.1 |
+| holdnm, readnm | 100 mismatch runs each | 7.6, 3.7 |
+| senseamp | 150 mismatch runs | 6.6 |
+| wake, power, retention | 1 corner each | 8.8, 4.3, 3.0 |
+| the planted faults, the sequencer's bench and flow, set-up | | the rest, about 9 |
+
+The macro bench alone nearly fills the budget. The attempts and what is left are in
+`doc/notes/benches-07-macro-cost.md`, and the row stays open as `r4_signoff_cost` in
+`signoff/pending`. On a 2-core machine the same CPU would take about 127 minutes of wall time.
 ## Set-up and use
 Two commands set up a fresh machine (Debian, with ngspice 45, Yosys, Icarus Verilog, the OpenROAD
 flow scripts, the sky130A kit under `$PDK_ROOT` and `signoff`, as this project's machines have) and
@@ -77,7 +112,7 @@ configuration in `signoff/`), and prints `signoff/pending`. Other targets:
     make sim CORNER=ss_1v62_m20   # the macro bench at another corner
     make mc BENCH=senseamp        # the fixed-seed mismatch run (30 samples) of the sense amplifier
     make bench BENCH=access CORNER=ff_1v98_70
-    make signoff                  # what CI runs (JOBS=4: at most four whole-macro runs at once)
+    make signoff                  # what CI runs; about 1.5 hours at four jobs on eight cores
     make -k crossings JOBS=4 MACRO_JOBS=4   # every block's bench at the crossings (doc/crossings.md)
     make layout lvs / make shmoo  # not built yet: they say so and fail
 

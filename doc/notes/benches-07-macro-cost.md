@@ -69,6 +69,15 @@ access bench broke its reads.
 ## The cells of the repaired design
 The macro bench on the repaired cells (sense timing, precharge after WEN, READY gating, with the
 header's stage 1 still at 480 um), with five to seven ngspice runs at once (`signoff sim ... macro --corner CORNER`,
-2026-12-24), took 37.9 (fs_1v62_70), 41.5 (ss_1v62_m20), 41.6 (ff_1v98_70) and 47.8 min
-(sf_1v62_m20) of CPU, with 0 of 1,536 bits wrong at each. The whole sign-off's measured cost is in
-the README.
+2026-12-25), took 37.9 (fs_1v62_70), 41.5 (ss_1v62_m20), 41.6 (ff_1v98_70) and 47.8 min
+(sf_1v62_m20) of CPU, with 0 of 1,536 bits wrong at each.
+
+## The whole sign-off
+`time make signoff` in CI (`.ci/run` in a fresh clone, four jobs, eight cores, 2026-12-25) took
+67.6 minutes of wall time and 253.0 core-minutes, user plus sys, against the 200 allowed. From the
+run folders' file times the macro bench's five corners took about 177 minutes (25.8 to 41.8 a
+corner) and the access bench's 33. The rest of the sign-off takes about 76 core-minutes, so
+a macro bench at the 16 minutes a corner aimed at above (80 in all) would bring the whole within
+the budget. The macro bench's cost a cycle is what stands between the sign-off and its limit. The row stays open (`r4_signoff_cost`). Three
+attempts are recorded above (attempts 1 to 3). The levers left are the device count of the
+whole-macro decks and the number of whole-macro benches, and neither was tried.
