@@ -6,7 +6,9 @@
 #   make bench BENCH=access CORNER=tt_1v80_27   any bench at one corner
 #   make signoff      signoff run on each configuration in signoff/ (what CI runs)
 #   make -k crossings JOBS=4 MACRO_JOBS=4   every bench once at the crossings of the ranges (not CI)
-#   make layout lvs / make shmoo    not built yet (signoff/pending lists them)
+#   make layout       draw the slice (build/layout/dpram_slice.gds, doc/plots/slice_layout.png)
+#   make lvs          the slice's sign-off: DRC, LVS, extraction and the read bench on it
+#   make shmoo        not built yet (signoff/pending lists it)
 CORNER  ?= tt_1v80_27
 BENCH   ?= senseamp
 SAMPLES ?= 30
@@ -20,8 +22,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := cells/decoder.sp cells/port_ctrl.sp cells/dpram_macro.sp benches/dut.sp \
              benches/macro_stim.sp benches/macro_strobes.txt benches/access_stim.sp benches/access_strobes.txt benches/power_stim.sp benches/power_strobes.txt benches/retention_stim.sp benches/wake_stim.sp benches/wake_strobes.txt
 
+# klayout.db comes with the machine's Python ($PYTHON_EXE), not with python3
+PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has klayout)
+
 .PHONY: all seq cells test sim mc bench signoff crossings crossings-blocks crossings-macro layout lvs shmoo clean
-all: seq cells
+all: seq cells layout
 
 seq:
 	$(MAKE) -C rtl netlist
@@ -74,7 +79,13 @@ crossings-macro: all
 	@mkdir -p build/crossings
 	$(CROSS_SIM) access wake retention -j $(MACRO_JOBS) --out build/crossings/macro | tee build/crossings/macro.log
 
-layout lvs shmoo:
+layout:
+	$(PYTHON_EXE) layout/slice.py
+
+lvs: layout
+	signoff run -j $(JOBS) signoff/slice.toml
+
+shmoo:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

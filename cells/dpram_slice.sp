@@ -26,15 +26,4 @@ XSAB BLB BLBB SAEB QB QBB VVDD VSS sense_amp
 * footer and retention clamp
 XFOOT VGND FOOT_EN VSS footer_seg
 
-* bitline wire to ground, estimated until extracted
-CGBLA  BLA  VSS 4.8f $ 60 um of met2 at 0.08 fF/um
-CGBLBA BLBA VSS 4.8f
-CGBLB  BLB  VSS 4.8f
-CGBLBB BLBB VSS 4.8f
-
-* bitline coupling in the track order BLA BLBA | VGND | BLBB BLB (DR3)
-CCA   BLA  BLBA 2.4f $ 60 um at minimum space, 0.04 fF/um
-CCAS  BLBA VGND 2.4f $ VGND shield between the two ports' pairs
-CCBS  BLBB VGND 2.4f
-CCB   BLBB BLB  2.4f
 .ends dpram_slice

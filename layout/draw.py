@@ -57,13 +57,13 @@ class Sheet:
         side_y = side_x if side_y is None else side_y
         self.box(spec, x - side_x / 2, y - side_y / 2, x + side_x / 2, y + side_y / 2)
 
-    def place(self, sheet, x, y, mirror_y=False):
-        """Place another sheet at (x, y); mirror_y flips it about its own x axis."""
-        rot = db.Trans.M0 if mirror_y else db.Trans.R0
+    def place(self, sheet, x, y, mirror_y=False, mirror_x=False):
+        """Place another sheet at (x, y); mirror_y flips it about its own x axis, mirror_x about y."""
+        rot = db.Trans.M0 if mirror_y else db.Trans.M90 if mirror_x else db.Trans.R0
         self.cell.insert(db.CellInstArray(sheet.cell.cell_index(), db.Trans(rot, nm(x), nm(y))))
 
     def label(self, spec, x, y, text):
-        """Label a port on metal, with its pin shape under the text."""
+        """Label a port on metal."""
         self.cell.shapes(self.layer(LABEL[spec])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
     # contacts, each a cut with its enclosures
