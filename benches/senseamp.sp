@@ -27,6 +27,10 @@ CSAE SAE VSS 130f $ 15 more sense amplifiers' SAE gates and 60 um of wire, estim
 
 * sense amplifier and its load in the column
 XSA INP INN SAE OUT OUTB VVDD VSS sense_amp
+CXA XSA.XA VSS 0.5f $ latch and drain wire inside the drawn cell, estimate, equal on both sides
+CXB XSA.XB VSS 0.5f
+CDP XSA.DP VSS 0.5f
+CDN XSA.DN VSS 0.5f
 COUT  OUT  VSS 2f $ in-slice wire, estimate
 COUTB OUTB VSS 2f
 XDL OUT OUTB DOUT VVDD VSS dout_latch

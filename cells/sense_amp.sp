@@ -3,7 +3,7 @@
 
 * tail (clocked); 1/0.15 keeps the input pair near saturation at the high read common mode
 XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=2.3 ps=2.58
-* input pair: sets the offset; drawn later as a common-centroid (ABBA) quad with dummies
+* input pair: sets the offset; drawn as a common-centroid (ABBA) quad with dummies
 XM1 DP INP S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=1.8 as=1.8 pd=24.3 ps=24.3
 XM2 DN INN S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=1.8 as=1.8 pd=24.3 ps=24.3
 * cross-coupled nfets, stacked on the input pair: the second offset source (see header)
@@ -36,10 +36,4 @@ XS5  NB   YB   VVDD VVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.18
 XS6  OUT  OUTB NB   VVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=2.82 ps=3.1
 XS7 OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XS8 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-
-* local wire, equal on both sides
-CXA XA VSS 0.5f
-CXB XB VSS 0.5f
-CDP DP VSS 0.5f
-CDN DN VSS 0.5f
 .ends sense_amp
