@@ -1,0 +1,301 @@
+# Sense amplifier layout
+from draw import Sheet, POLY, NPC, NSDM, PSDM, NWELL, LI, MET1, MET2, IMPLANT
+
+WIDTH = 6.5
+XC = WIDTH / 2
+WIRE = 0.23           # met1 and met2 wire width
+GAP = 0.27            # diff island to island
+
+# vertical met2 tracks
+TRACK_VSS = 0.3
+TRACK_VVDD = 6.2
+SUPPLY_BAR = (WIDTH - TRACK_VVDD - 0.13, TRACK_VVDD + 0.13)
+TRACK_OUTB = 1.2
+TRACK_OUT = 5.3
+TRACK_DP = XC - 1.15
+TRACK_DN = XC + 1.15
+TRACK_XA = XC - 0.35
+TRACK_XB = XC + 0.35
+TRACK_MID = XC        # SAE below the tail, S above it
+PIN_INP = XC - 1.2
+PIN_INN = XC - 0.6
+
+# rows, bottom edge of each diffusion (um)
+TAP_BOTTOM = 0.15
+N_LOGIC = 1.01        # XI1N XI2N XS3 XS4 XS7 XS8, w 0.64
+P_LOGIC = 2.85        # XI1P XI2P XS1 XS2 XS5 XS6, w 1.26
+P_DRAIN = P_LOGIC + 1.26 + 1.75    # XM9 XM11 XM10, w 0.84
+P_RESET = P_DRAIN + 0.84 + 1.0     # XM7 XM8, w 1
+P_CROSS = P_RESET + 1.0 + 0.9      # XM5 XM6, w 1.5
+NTAP = P_CROSS + 1.5 + 0.75        # well tap, 0.41 tall
+N_CROSS = NTAP + 0.41 + 0.65       # XM3 XM4, w 6
+TAIL = N_CROSS + 6 + 1.25          # XMT, w 1
+PAIR = TAIL + 1 + 0.65             # XM1 XM2 and dummies, w 6
+STAP = PAIR + 6 + 1.35             # substrate tap under the top VSS rail
+HEIGHT = STAP + 0.41 + 0.14
+
+
+def islands(sheet, kind, y, w, l, specs):
+    """Diff islands in a row centred on XC, each (gates, contacts); returns gates and regions."""
+    pitch = l + 0.28
+    lengths = [0.58 + g * l + (g - 1) * (pitch - l) for g, _ in specs]
+    x = XC - (sum(lengths) + GAP * (len(specs) - 1)) / 2
+    start = x
+    gates, regions = [], []
+    for (count, contacts), length in zip(specs, lengths):
+        g, r = sheet.mos(kind, x, y, w, l, count, contacts=contacts)
+        gates += g
+        regions += r
+        x += length + GAP
+    implant = NSDM if kind == "n" else PSDM
+    sheet.box(implant, start - IMPLANT, y - IMPLANT, x - GAP + IMPLANT, y + w + IMPLANT)
+    return gates, regions
+
+
+def hwire(sheet, layer, x0, x1, y, width=WIRE):
+    sheet.box(layer, x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(sheet, layer, x, y0, y1, width=WIRE):
+    sheet.box(layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def strap(sheet, x, track, y):
+    """Contact at x joined in met1 to a via on a met2 track."""
+    sheet.mcon(x, y)
+    sheet.via(track, y)
+    hwire(sheet, MET1, min(x, track), max(x, track), y, 0.29)
+
+
+def vvdd_bar(sheet, xs, y):
+    """Sources at xs onto a full-width met1 bar, joined to the VVDD track."""
+    for x in xs:
+        sheet.mcon(x, y)
+    hwire(sheet, MET1, *SUPPLY_BAR, y)
+    sheet.via(TRACK_VVDD, y)
+
+
+def pad(sheet, x, y):
+    """Poly pad across a narrow gate, its long side vertical."""
+    sheet.poly_contact(x, y, along_x=False)
+
+
+def rail(sheet, kind, y0, y1, track):
+    """Full-width tap with its met1 rail, joined to a met2 track."""
+    sheet.tap(kind, 0.2, y0, WIDTH - 0.2, y1)
+    implant = PSDM if kind == "p" else NSDM
+    sheet.box(implant, 0, y0 - IMPLANT, WIDTH, y1 + IMPLANT)
+    yc = (y0 + y1) / 2
+    sheet.box(MET1, 0, y0 + 0.03, WIDTH, y1 - 0.03)
+    x = 0.5
+    while x < WIDTH - 0.4:
+        sheet.mcon(x, yc)
+        x += 0.68
+    sheet.via(track, yc)
+    return yc
+
+
+def sense_amp(layout):
+    s = Sheet(layout, "sense_amp")
+    pins = {}
+
+    # substrate tap and VSS rail at the foot
+    vss_foot = rail(s, "p", TAP_BOTTOM, TAP_BOTTOM + 0.41, TRACK_VSS)
+    pins["VSS"] = (MET1, 0.1, vss_foot)
+
+    # logic nfets: YA [XA] VSS [YA] OUTB [OUT] VSS | YB [XB] VSS [YB] OUT [OUTB] VSS
+    ng, nr = islands(s, "n", N_LOGIC, 0.64, 0.15, [(3, None), (3, None)])
+    top_n = N_LOGIC + 0.64
+    for i in (0, 2, 5, 7):
+        vwire(s, LI, nr[i], vss_foot, N_LOGIC + 0.1, 0.17)
+
+    # logic pfets: OUTB [OUT] NA [YA] VVDD [XA] YA | YB [XB] VVDD [YB] NB [OUTB] OUT
+    pg, pr = islands(s, "p", P_LOGIC, 1.26, 0.15, [(3, [0, 2, 3]), (3, [0, 1, 3])])
+    top_p = P_LOGIC + 1.26
+    for x in ng:
+        s.box(POLY, x - 0.075, top_n, x + 0.075, P_LOGIC)
+
+    # YA and YB: drains joined in li, gate pads in the channel
+    level = top_n + 0.35
+    for drain, gate in ((3, 1), (4, 4)):
+        vwire(s, LI, nr[drain], top_n - 0.1, P_LOGIC + 0.2, 0.17)
+        pad(s, ng[gate], level)
+        s.box(LI, min(ng[gate], nr[drain]) - 0.085, level - 0.085,
+              max(ng[gate], nr[drain]) + 0.085, level + 0.085)
+
+    # OUTB and OUT drains in met1 across the channel, to their tracks
+    joint = top_n + 0.7
+    for p_drain, n_drain, track in ((0, 1, TRACK_OUTB), (7, 6, TRACK_OUT)):
+        s.mcon(pr[p_drain], P_LOGIC + 0.29)
+        s.mcon(nr[n_drain], top_n - 0.15)
+        vwire(s, MET1, pr[p_drain], joint, P_LOGIC + 0.29)
+        vwire(s, MET1, nr[n_drain], top_n - 0.15, joint)
+        hwire(s, MET1, min(track, pr[p_drain], nr[n_drain]) - 0.115, max(track, pr[p_drain], nr[n_drain]) + 0.115, joint)
+        s.via(track, joint)
+
+    # logic pfet sources to VVDD
+    vvdd_logic = P_LOGIC + 0.97
+    vvdd_bar(s, (pr[2], pr[5]), vvdd_logic)
+
+    # gate pads over the logic pfets: OUT, XA, XB, OUTB
+    over = top_p + 0.35
+    for x in (pg[0], pg[2], pg[3], pg[5]):
+        s.box(POLY, x - 0.075, top_p, x + 0.075, over)
+        pad(s, x, over)
+        s.mcon(x, over)
+    s.via(TRACK_XA, over)
+    s.via(TRACK_XB, over)
+    hwire(s, MET1, pg[2], TRACK_XA, over, 0.29)
+    hwire(s, MET1, TRACK_XB, pg[3], over, 0.29)
+
+    # OUTB gate over to the OUTB track in met1
+    outb_level = top_p + 0.8
+    vwire(s, MET1, pg[5], over, outb_level)
+    hwire(s, MET1, TRACK_OUTB - 0.13, pg[5] + 0.115, outb_level)
+    s.via(TRACK_OUTB, outb_level)
+    vwire(s, MET2, TRACK_OUTB, 0, outb_level + 0.16)
+    pins["OUTB"] = (MET2, TRACK_OUTB, 0.1)
+
+    # OUT gate up in met2, across in met1 to the OUT track
+    out_level = top_p + 1.25
+    s.via(pg[0], over)
+    vwire(s, MET2, pg[0], over, out_level)
+    s.via(pg[0], out_level)
+    hwire(s, MET1, pg[0], TRACK_OUT, out_level)
+    s.via(TRACK_OUT, out_level)
+    vwire(s, MET2, TRACK_OUT, 0, out_level + 0.16)
+    pins["OUT"] = (MET2, TRACK_OUT, 0.1)
+
+    # XM9 [SAE] | XM11 [SAE] | XM10 [SAE]: DP VVDD | XA XB | VVDD DN
+    dg, dr = islands(s, "p", P_DRAIN, 0.84, 0.15, [(1, None), (1, None), (1, None)])
+    top_d = P_DRAIN + 0.84
+    low, high = P_DRAIN + 0.06, top_d - 0.06
+    vvdd_bar(s, (dr[1], dr[4]), low)
+    for i, track in ((0, TRACK_DP), (2, TRACK_XA), (3, TRACK_XB), (5, TRACK_DN)):
+        strap(s, dr[i], track, high)
+
+    # XM7 [SAE] VVDD [SAE] XM8: XA VVDD XB
+    _, rr = islands(s, "p", P_RESET, 1.0, 0.15, [(2, None)])
+    top_r = P_RESET + 1.0
+
+    # SAE: one poly bar under the reset gates, its pad on the full-width SAE rail
+    sae_level = top_d + 0.5
+    s.box(POLY, 1.5 - 0.165, top_d + 0.13, dg[2] + 0.075, P_RESET - 0.13)
+    s.poly_contact(1.5, sae_level)
+    s.mcon(1.5, sae_level)
+    hwire(s, MET1, 0, WIDTH, sae_level)
+    s.via(TRACK_MID, sae_level)
+    pins["SAE"] = (MET1, 0.1, sae_level)
+
+    # reset pfets to VVDD and to XA, XB
+    vvdd_bar(s, (rr[1],), P_RESET + 0.16)
+    for i, track in ((0, TRACK_XA), (2, TRACK_XB)):
+        strap(s, rr[i], track, P_RESET + 0.84)
+
+    # XM5 [XB] VVDD [XA] XM6: XA VVDD XB
+    cg, cr = islands(s, "p", P_CROSS, 1.5, 0.15, [(2, None)])
+    top_c = P_CROSS + 1.5
+    vvdd_bar(s, (cr[1],), P_CROSS + 0.4)
+    for i, track in ((0, TRACK_XA), (2, TRACK_XB)):
+        strap(s, cr[i], track, P_CROSS + 1.1)
+    for gate, y, track in ((0, top_c + 0.35, TRACK_XB), (1, P_CROSS - 0.35, TRACK_XA)):
+        x = cg[gate]
+        s.box(POLY, x - 0.075, min(y, P_CROSS), x + 0.075, max(y, top_c))
+        pad(s, x, y)
+        strap(s, x, track, y)
+
+    # well tap and VVDD rail; one well over every pfet
+    vvdd = rail(s, "n", NTAP, NTAP + 0.41, TRACK_VVDD)
+    s.box(NWELL, 0, top_n + 0.6, WIDTH, NTAP + 0.41 + 0.18)
+    vwire(s, MET2, TRACK_VVDD, P_LOGIC + 0.8, vvdd + 0.16)
+    pins["VVDD"] = (MET1, WIDTH - 0.1, vvdd)
+
+    # XM3 [XB] | [XA] XM4: DP XA | XB DN, each gate strapped in li to the other drain
+    xg, xr = islands(s, "n", N_CROSS, 6, 0.25, [(1, None), (1, None)])
+    top_x = N_CROSS + 6
+    s.poly_contact(xg[0], top_x + 0.3)
+    s.box(POLY, xg[0] - 0.125, top_x, xg[0] + 0.125, top_x + 0.3)
+    s.box(LI, xr[2] - 0.085, top_x - 0.2, xr[2] + 0.085, top_x + 0.385)
+    s.box(LI, xg[0], top_x + 0.215, xr[2] + 0.085, top_x + 0.385)
+    s.poly_contact(xg[1], N_CROSS - 0.3)
+    s.box(POLY, xg[1] - 0.125, N_CROSS - 0.3, xg[1] + 0.125, N_CROSS)
+    s.box(LI, xr[1] - 0.085, N_CROSS - 0.385, xr[1] + 0.085, N_CROSS + 0.2)
+    s.box(LI, xr[1] - 0.085, N_CROSS - 0.385, xg[1], N_CROSS - 0.215)
+    for i, track, y in ((0, TRACK_DP, N_CROSS + 1.5), (3, TRACK_DN, N_CROSS + 2.5)):
+        s.mcon(xr[i], y)
+        s.via(track, y)
+        hwire(s, MET1, TRACK_DP - 0.13, TRACK_DN + 0.13, y, 0.32)
+    xa_top = N_CROSS + 4.5
+    for i, track in ((1, TRACK_XA), (2, TRACK_XB)):
+        strap(s, xr[i], track, xa_top)
+        vwire(s, MET2, track, over - 0.16, xa_top + 0.16, 0.14)
+
+    # tail XMT: S [SAE] VSS
+    tg, tr = islands(s, "n", TAIL, 1.0, 0.15, [(1, None)])
+    top_t = TAIL + 1.0
+    s.box(POLY, tg[0] - 0.075, TAIL - 0.3, tg[0] + 0.075, TAIL)
+    s.poly_contact(tg[0], TAIL - 0.3)
+    s.mcon(tg[0], TAIL - 0.3)
+    s.via(TRACK_MID, TAIL - 0.3)
+    vwire(s, MET2, TRACK_MID, sae_level - 0.16, TAIL - 0.14, 0.14)
+    s.mcon(tr[1], TAIL + 0.16)
+    hwire(s, MET1, *SUPPLY_BAR, TAIL + 0.16)
+    s.via(TRACK_VSS, TAIL + 0.16)
+    s.mcon(tr[0], top_t - 0.16)
+    vwire(s, MET1, tr[0], top_t - 0.16, top_t + 0.3)
+    hwire(s, MET1, tr[0] - 0.115, TRACK_MID + 0.13, top_t + 0.3)
+    s.via(TRACK_MID, top_t + 0.3)
+
+    # input pair, A B B A, one finger an island so that DP and DN each face the other:
+    # S [dummy] S [INP] DP | DN [INN] S | S [INN] DN | DP [INP] S [dummy] S
+    ig, ir = islands(s, "n", PAIR, 6, 0.3, [(2, None), (1, None), (1, None), (2, None)])
+    top_i = PAIR + 6
+    dp, dn = (ir[2], ir[7]), (ir[3], ir[6])
+    src = (ir[0], ir[1], ir[4], ir[5], ir[8], ir[9])
+    s_level, dp_level, dn_level = PAIR + 1.0, PAIR + 2.5, PAIR + 3.5
+    for x in src:
+        s.mcon(x, s_level)
+    hwire(s, MET1, src[0], src[-1], s_level, 0.32)
+    s.via(TRACK_MID, s_level)
+    vwire(s, MET2, TRACK_MID, top_t + 0.14, s_level + 0.16, 0.14)
+
+    # DP and DN: bars of one length over the pair and the cross pair, tracks of one length
+    for xs, track, y in ((dp, TRACK_DP, dp_level), (dn, TRACK_DN, dn_level)):
+        for x in xs:
+            s.mcon(x, y)
+        hwire(s, MET1, dp[0] - 0.145, dp[1] + 0.145, y, 0.32)
+        s.via(track, y)
+    for track in (TRACK_DP, TRACK_DN):
+        vwire(s, MET2, track, high - 0.16, dn_level + 0.16)
+
+    # gate pads above the pair; INN bar at the pads, INP bar above
+    gate_level, inp_level = top_i + 0.3, top_i + 0.9
+    for x in ig:
+        s.box(POLY, x - 0.15, top_i, x + 0.15, gate_level)
+        s.poly_contact(x, gate_level)
+    s.box(NPC, ig[0] - 0.185, gate_level - 0.185, ig[5] + 0.185, gate_level + 0.185)
+    for x in ig[1:5]:
+        s.mcon(x, gate_level)
+    hwire(s, MET1, PIN_INN - 0.13, ig[3] + 0.145, gate_level, 0.29)
+    s.via(PIN_INN, gate_level)
+    for x in (ig[1], ig[4]):
+        vwire(s, MET1, x, gate_level, inp_level)
+    hwire(s, MET1, ig[1] - 0.115, ig[4] + 0.115, inp_level)
+    s.via(PIN_INP, inp_level)
+
+    # dummies: gate strapped in li to the outer S diffusion
+    for gate, outer in ((ig[0], ir[0]), (ig[5], ir[9])):
+        s.box(LI, outer - 0.085, top_i - 0.2, outer + 0.085, gate_level + 0.085)
+        s.box(LI, min(gate, outer) - 0.085, gate_level - 0.085, max(gate, outer) + 0.085, gate_level + 0.085)
+
+    # substrate tap and VSS rail at the head, VSS track between the rails
+    vss_head_level = STAP + 0.205
+    rail(s, "p", STAP, STAP + 0.41, TRACK_VSS)
+    vwire(s, MET2, TRACK_VSS, vss_foot - 0.16, vss_head_level + 0.16)
+
+    # input pins to the top edge
+    vwire(s, MET2, PIN_INP, inp_level - 0.16, HEIGHT, 0.2)
+    vwire(s, MET2, PIN_INN, gate_level - 0.16, HEIGHT, 0.2)
+    pins["INP"] = (MET2, PIN_INP, HEIGHT - 0.1)
+    pins["INN"] = (MET2, PIN_INN, HEIGHT - 0.1)
+    return s, pins
