@@ -105,7 +105,41 @@ def draw(layout):
         labels.append(at(amp_pins, pin, xc + amp_xc, amp_b_y, mirror=True) + (name,))
     labels.append(at(foot_pins, "FOOT_EN", xc - foot_pins["VGND"][1], foot_y) + ("FOOT_EN",))
     labels.append(at(foot_pins, "VSS", xc - foot_pins["VGND"][1], foot_y) + ("VSS",))
-    labels.append(at(amp_pins, "VVDD", xc - amp_xc, amp_a_y) + ("VVDD",))
+
+    # join every VSS piece outside the blocks' left edges: the column's track over its top,
+    # both amplifiers' rails and the footer's strap
+    amp_x0 = width_of(amp)[0]
+    left = xc - amp_xc + amp_x0
+    spine = left - 0.45
+    col_top = col_y + col_y1
+    _, vss_x, _ = col_pins["VSS"]
+    vbar(top, MET2, vss_x, col_top - 0.3, col_top + 0.6, TRACK)
+    top.via(vss_x, col_top + 0.6, along_x=True)
+    hbar(top, MET1, spine - 0.16, vss_x + 0.16, col_top + 0.6, 0.32)
+    top.via(spine, col_top + 0.6, along_x=True)
+    joins = [col_top + 0.6]
+    for dx, dy, mirror in ((xc - amp_xc, amp_a_y, False), (xc + amp_xc, amp_b_y, True)):
+        _, _, y = at(amp_pins, "VSS", dx, dy, mirror)
+        hbar(top, MET1, spine - 0.16, left + 0.3, y, 0.34)
+        top.via(spine, y)
+        joins.append(y)
+    _, fx, fy = at(foot_pins, "VSS", xc - foot_pins["VGND"][1], foot_y)
+    hbar(top, MET1, spine - 0.16, fx, fy, 0.34)
+    top.via(spine, fy)
+    joins.append(fy)
+    vbar(top, MET2, spine, min(joins) - 0.16, max(joins) + 0.16, 0.26)
+    # join the two amplifiers' VVDD rails outside their right edge
+    _, _, amp_x1, _ = width_of(amp)
+    edge = xc + amp_x1 - amp_xc
+    strap = edge + 0.45
+    rails = []
+    for dx, dy, mirror in ((xc - amp_xc, amp_a_y, False), (xc + amp_xc, amp_b_y, True)):
+        _, _, y = at(amp_pins, "VVDD", dx, dy, mirror)
+        hbar(top, MET1, edge - 0.3, strap + 0.16, y, 0.34)
+        top.via(strap, y)
+        rails.append(y)
+    vbar(top, MET2, strap, min(rails), max(rails), 0.26)
+    labels.append((MET1, edge - 0.2, rails[0], "VVDD"))
 
     # column ports
     for name in [f"WLA{r}" for r in range(16)] + [f"WLB{r}" for r in range(16)] + ["VDD"]:
@@ -125,10 +159,11 @@ def picture(layout, cell, path):
     index = view.load_layout(GDS, True)
     lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
     view.load_layer_props(lyp)
-    view.select_cell(cell.cell_index(), index)
+    loaded = view.cellview(index).layout()
+    view.select_cell(loaded.cell(cell.name).cell_index(), index)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path, 360, 900)
+    view.save_image(path, 300, 1500)
 
 
 def main():
