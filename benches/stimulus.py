@@ -155,7 +155,9 @@ def sources(prog, shift_b=None):
 def cell_ic(mem, vdd_expr="{vdd}", high_only=False, top="xdut", low_expr="0"):
     """.ic of the stored words, bit c of word r in column c, row r (Q high for a 1)."""
     # With high_only the low node is left to settle at VGND, so an operating point can find the
-    # clamp's equilibrium.
+    # clamp's equilibrium. The cell nodes are named as in the slice's extracted netlist (xr0_q),
+    # which is flat, because signoff maps schematic names (xr0.q) only for a cell instanced in
+    # the deck itself.
     out = []
     for r in range(N):
         for c in range(N):
@@ -163,9 +165,9 @@ def cell_ic(mem, vdd_expr="{vdd}", high_only=False, top="xdut", low_expr="0"):
             hi, lo = ("q", "qb") if b else ("qb", "q")
             node = f"{top}.xcol{c}.xr{r}"
             if high_only:
-                out.append(f".ic v({node}.{hi})={vdd_expr}")
+                out.append(f".ic v({node}_{hi})={vdd_expr}")
             else:
-                out.append(f".ic v({node}.{hi})={vdd_expr} v({node}.{lo})={low_expr}")
+                out.append(f".ic v({node}_{hi})={vdd_expr} v({node}_{lo})={low_expr}")
     return out
 
 
