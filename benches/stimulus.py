@@ -96,8 +96,9 @@ def expected_reads(prog, mem):
     return strobes
 
 
-def sources(prog, shift_b=None):
-    """PWL sources and input buffers; shift_b (a .param) moves port B's clock and inputs."""
+def sources(prog, shift_b=None, pins=None):
+    """PWL sources and input buffers; shift_b (a .param) moves port B's clock and inputs, and pins
+    (names) keeps only those pins."""
     lines = []
     sig = {}
 
@@ -142,7 +143,7 @@ def sources(prog, shift_b=None):
     names = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB", "SLEEP", "RST_N"]
              + [f"ADDR{p}{i}" for p in "AB" for i in range(4)]
              + [f"DIN{p}{i}" for p in "AB" for i in range(N)])
-    for name in names:
+    for name in names if pins is None else [n for n in names if n in pins]:
         ch = sorted(sig.get(name, []), key=lambda c: c[0])
         port_b = name in ("CLKB", "CSB", "WEB") or name.startswith(("ADDRB", "DINB"))
         initial = prog.sleep_initial if name == "SLEEP" else 0
