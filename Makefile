@@ -20,7 +20,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 GENERATED := cells/decoder.sp cells/port_ctrl.sp cells/dpram_macro.sp benches/dut.sp \
-             benches/macro_stim.sp benches/macro_strobes.txt benches/access_stim.sp benches/access_strobes.txt benches/power_stim.sp benches/power_strobes.txt benches/retention_stim.sp benches/wake_stim.sp benches/wake_strobes.txt
+             benches/macro_stim.sp benches/macro_strobes.txt benches/access_stim.sp benches/access_strobes.txt benches/power_stim.sp benches/power_strobes.txt benches/retention_stim.sp benches/wake_stim.sp benches/wake_strobes.txt \
+             benches/sliceread_dut.sp benches/sliceread_stim.sp benches/sliceread_reads.sp
 
 # klayout.db comes with the machine's Python ($PYTHON_EXE), not with python3
 PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has klayout)
