@@ -1,9 +1,9 @@
 * Sense timer
 .subckt timer START TAP DONE VVDD VDD VSS
 
-* first stage, pulled down through twelve copies of the cell's read path
+* first stage, pulled down through four copies of the cell's read path
 XP1 TAP START VVDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak: the copies set the fall
-XNA0 TAP START TN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ as the access device: tracks the read current
+XNA0 TAP START TN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14 $ as the access device: tracks the read current; four copies give the extracted bitline its split (periphery-10)
 XND0 TN0 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98 $ as the pull-down, held on
 XNA1 TAP START TN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 XND1 TN1 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
@@ -11,22 +11,6 @@ XNA2 TAP START TN2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 
 XND2 TN2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
 XNA3 TAP START TN3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 XND3 TN3 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
-XNA4 TAP START TN4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-XND4 TN4 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
-XNA5 TAP START TN5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-XND5 TN5 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
-XNA6 TAP START TN6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-XND6 TN6 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
-XNA7 TAP START TN7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-XND7 TN7 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
-XNA8 TAP START TN8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-XND8 TN8 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
-XNA9 TAP START TN9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-XND9 TN9 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
-XNA10 TAP START TN10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-XND10 TN10 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
-XNA11 TAP START TN11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-XND11 TN11 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.255 as=0.493 pd=3.7 ps=3.98
 
 * rest of the chain, for the write's wordline
 XP2 T2   TAP VVDD VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

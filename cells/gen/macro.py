@@ -14,6 +14,10 @@ PINS = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB"]
         + ["READY_A", "READY_B", "ASLEEP", "VDD", "VSS"])
 
 
+# wiring of one wordline and one SAE inside one drawn slice, from its extracted netlist (fF)
+WL_IN_SLICE = 1.45
+SAE_IN_SLICE = 5.55
+
 def periphery(n, hdr_n0, hdr_n1):
     """The header, VVDD's decoupling and the two grids, as in the macro."""
     L = n.lines
@@ -47,10 +51,11 @@ def port(n, p, columns, din, wlclamp, ready, iso, lumped_replica=False):
                      f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one cell's access gate, as on a real row")
     if lumped_replica:
         kit_load(n, "n", f"RWL{p}", "VSS", 2 * N, 0.42, "32 access gates, 0.42/0.15 each, as on a real row")
-    n.cap(f"RWL{p}", 10, "replica wordline wire, as a real wordline")
+    n.cap(f"RWL{p}", round(10 + N * WL_IN_SLICE, 2),
+          f"replica wordline wire, as a real one: 10 fF between the slices, {N} x {WL_IN_SLICE} fF in them")
     for r in range(N):
-        n.cap(f"WL{p}{r}", 10, "wordline wire: 16 cells x ~3 um of metal at 0.2 fF/um")
-    n.cap(f"SAE{p}", 15, "SAE wire: ~16 x 3 um across the sense amplifiers and the turn, 0.2 fF/um")
+        n.cap(f"WL{p}{r}", 10, "wordline wire between the drawn slices: 16 x ~3.5 um of metal1 at 0.2 fF/um")
+    n.cap(f"SAE{p}", 15, "SAE wire between the drawn slices and the turn, 0.2 fF/um")
     n.cap(f"WEN{p}", 12, "WEN wire across 16 write drivers, 0.2 fF/um")
     n.cap(f"PCHN{p}", 12, "PCH_N wire across 16 precharge cells, 0.2 fF/um")
     for c in columns:
@@ -100,6 +105,7 @@ COLUMN_PINS = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB"]
 OTHERS = N - 1
 
 
+
 def kit_load(n, kind, gate, rail, fingers, w, why):
     """Gates of the absent columns' devices on one net, as one kit device of their fingers."""
     n.count += 1
@@ -123,7 +129,9 @@ def build_column():
         n.comment(f"port {p}: the other fifteen columns' gates on the shared lines")
         for r in range(N):
             kit_load(n, "n", f"WL{p}{r}", "VSS", 2 * OTHERS, 0.42, "30 access gates, 0.42/0.15 each")
+            n.cap(f"WL{p}{r}", round(OTHERS * WL_IN_SLICE, 2), f"their wordline wiring, {OTHERS} x {WL_IN_SLICE} fF")
         kit_load(n, "n", f"SAE{p}", "VSS", OTHERS, 1, "15 sense amplifier tails, 1/0.15")
+        n.cap(f"SAE{p}", round(OTHERS * SAE_IN_SLICE, 2), f"their SAE wiring, {OTHERS} x {SAE_IN_SLICE} fF")
         kit_load(n, "p", f"SAE{p}", "VVDD", 2 * OTHERS, 1, "their latch resets, 1/0.15")
         kit_load(n, "p", f"SAE{p}", "VVDD", 3 * OTHERS, 0.84, "their input resets and equalisers, 0.84/0.15")
         kit_load(n, "n", f"WEN{p}", "VSS", 2 * OTHERS, 2, "15 write drivers' enables, 2/0.15")
@@ -132,8 +140,6 @@ def build_column():
 
     n.comment("the column")
     L.append(column_instance(0))
-    L.append("CXA BLA0 VSS 2.2f $ the mirrored neighbour's BLA, quiet here: ~45 um of metal2 at ~0.05 fF/um")
-    L.append("CXB BLB0 VSS 2.2f $ the other neighbour's BLB, quiet here")
     return n
 
 

@@ -4,8 +4,7 @@ The slice read bench (benches/sliceread.sp) runs one dpram_slice with the whole 
 ports around it. It writes a pattern and its inverse through each port, reads every cell back
 through both ports after each, and prints the bit errors, the bits compared and each port's smallest
 bitline split at SAE. It is the bench of signoff/slice.toml, which judges bit_errors (at most 0) and
-bits_checked (at least 64) at all five corners, on the extracted slice once it is drawn. Until then
-it runs on the slice's schematic with `--schematic`.
+bits_checked (at least 64) at all five corners, on the extracted slice.
 
 ## The deck
 | Part | File | What it holds |
@@ -23,9 +22,10 @@ wordline, the 15 sense amplifiers' tails and resets on SAE, 15 write drivers' en
 precharge cells on PCH_N. Without them the wordlines and SAE would rise faster than in the macro
 while the replica row, which stands for a full row, kept the macro's timing. The replica row's 32
 access gates are written the same way, as one device of 32 fingers. The other data bits' latches in
-port_ctrl have their DIN tied to VSS, so their D outputs drive nothing. The VGND grid is this
-column's share (6.25 fF of 100 fF), and each outer bitline has its 2.2 fF to the neighbouring
-column's line, held quiet here. The sequencer is not simulated: FOOT_EN and READY come from one
+port_ctrl have their DIN tied to VSS, so their D outputs drive nothing. The other columns' wordline and SAE wiring
+inside their slices (15 x 1.45 fF and 15 x 5.55 fF, read from the extracted slice) hangs on the same
+lines. The VGND grid is this column's share (6.25 fF of 100 fF). The neighbouring columns' bitlines
+need no load here, because the slice's own VDD and VSS tracks stand between them and are extracted. The sequencer is not simulated: FOOT_EN and READY come from one
 buffer at VDD, HDR_N and WLCLAMP from one buffer at 0. Both DOUTs drive a sky130_fd_sc_hd__buf_2
 and 10 fF.
 
