@@ -12,9 +12,9 @@
 CORNER  ?= tt_1v80_27
 BENCH   ?= senseamp
 SAMPLES ?= 30
-# each whole-macro ngspice run holds about 4.2 GB (the kit's binned models, copied for every
-# device): four at once fit the 24 GB machine
-JOBS    ?= 4
+# each whole-macro ngspice run holds about 4.25 GiB (the kit's binned models, copied for every
+# device): five at once fit the 23 GiB machine, so the macro bench's five corners run together
+JOBS    ?= 5
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
