@@ -38,16 +38,17 @@ Review of the plan
      - high
      - Track order BLA BLBA, VGND shield, BLBB BLB with the estimated coupling capacitors;
        neighbouring columns mirrored.
-     - coupling bench (before the sense timing was repaired, 2026-12-24): coupled_diff_mv 0.42-1.61
-       mV against the 20 mV budget at the five corners; macro bench: A writes while B reads other
-       rows with CLKB stepped 0, +-0.3, +-0.6, +-1 ns. To be taken again on the extracted slice.
+     - coupling bench on the extracted slice (signoff sim, 2026-12-25): coupled_diff_mv 2.51-5.49
+       mV against the 20 mV budget at the five corners (0.42-1.61 mV on the schematic); macro bench:
+       A writes while B reads other rows with CLKB stepped 0, +-0.3, +-0.6, +-1 ns.
    * - DR4
      - Split timing ten times too long; a timer started from the clock mistracks the decoder.
      - medium
      - The timer starts from the replica wordline's far end; the sense tap was shortened (R3).
-     - access bench at every corner (CI, 2026-12-25): smallest split at SAE 170.6 mV at ss_1v62_m20
-       and 228.6 mV at sf_1v62_m20, 167.0-257.0 mV over the five corners, largest 294.4 mV at ff (R3
-       below).
+     - access bench at every corner on the extracted slice (CI, 2026-12-25, after L1 below):
+       smallest split at SAE 149.6 mV at ss_1v62_m20 (port B) and 172.4 mV at sf_1v62_m20,
+       149.6-287.3 mV over the five corners, largest 310.4 mV at ff; ss sits 0.4 mV under the
+       150 mV window (schematic: 170.6 mV at ss).
    * - DR5
      - The end of the cycle races the sense amplifier and the write; sense amplifiers fired on
        writes.
@@ -118,7 +119,8 @@ Review of the plan
      - CI over its time.
      - low
      - Benches cut to their cases (R4 below).
-     - the README records the whole signoff run's cost: 253 core-minutes in CI (R4 below).
+     - the README records the whole signoff run's cost: 362.7 core-minutes in CI on the extracted
+       slice (R4 below).
 
 Second review of the plan
 -------------------------
@@ -209,6 +211,71 @@ Findings from the netlists and waveforms of the first cut that met every row.
      - Macro program cut from 141 to 79 cycles with every case (its note argues each), its edges
        aligned where no case needs them apart, its largest step 1 ns; power and wake benches
        shortened; retention bench at one operating point.
-     - ``time make signoff`` in CI: 253.0 core-minutes and 67.6 minutes of wall time (README); the
-       200 core-minutes are not met (pending r4_signoff_cost, three attempts in the macro bench's
-       cost note).
+     - ``time make signoff`` in CI: 253.0 core-minutes on the schematic, 362.7 core-minutes and 81.0
+       minutes of wall time at five jobs on the extracted slice (README); the 200 core-minutes are
+       not met (pending r4_signoff_cost, three attempts in the macro bench's cost note).
+
+Review of the drawn slice
+-------------------------
+
+Findings from the slice's layout, its checks and its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On sixteen extracted slices the split at SAE fell to 24.3 mV at ss_1v62_m20 (170.6 mV on the
+       schematic): the bitlines carry twice the estimated wiring and the replica wordline lacked
+       the real wordline's 23 fF.
+     - high
+     - Replica wordline loaded as a real one; the timer's first stage on four copies of the read
+       path instead of twelve (the sense timing's note on the extracted slice).
+     - access bench on the extracted slice at every corner (split_at_sae_mv, row read_access); slice
+       read bench (split_a_mv, split_b_mv, row slice_function).
+   * - L2
+     - The amplifiers' VSS met the footer's only through the substrate, which the slice's LVS
+       refuses.
+     - medium
+     - A met2 spine outside the left edge joins every VSS piece; VVDD of both amplifiers is joined
+       the same way on the right.
+     - slice LVS (``signoff run signoff/slice.toml``, check lvs).
+   * - L3
+     - The extracted bitlines are unequal within each pair (BLA 18.7, BLBA 20.6, BLB 22.5, BLBB
+       26.7 fF of wiring) and port B's pair is the heavier.
+     - medium
+     - None yet: the coupled differential is 2.51-5.49 mV against 20 mV (DR3) and the split is
+       within its window. Equal links from the access devices and port B's pair beside the
+       amplifiers would remove it.
+     - coupling bench on the extracted slice (DR3); access bench per port.
+   * - L4
+     - The input pair's dummies with their gates on VSS stayed in the extracted netlist as devices
+       that the schematic lacks.
+     - low
+     - The dummies' gates, sources and drains are all on the tail node S, so LVS drops them.
+     - slice LVS; the sense amplifier's layout note.
+   * - L5
+     - A via left out of a supply path cuts a block off without any simulation noticing it at once.
+     - medium
+     - Planted layout fault slice_vgnd_via_missing (the via onto the footer's VGND strap left out).
+     - slice configuration's fault check: LVS fails on the patched copy and passes on the clean one.
+   * - L6
+     - On the extracted slice the active power at tt is 1.699 mW against 1.5 mW (1.340 mW on the
+       schematic).
+     - high
+     - None yet. Not met: the wiring and the longer sense window each add switched capacitance, and
+       their shares have not been measured.
+     - power bench, row active_power (CI, 2026-12-25: failed).
+   * - L7
+     - Hold margin at fs_1v62_70, mismatch sample 12 of the extracted slice: two cells lost their data
+       during the clamp's equilibrium search, at a VGND of 525 mV (about 300 mV elsewhere).
+     - high
+     - None yet. Not met. The other 19 samples at fs settle at 283-318 mV, so sample 12 is an
+       outlier of the drawn devices' mismatch; which device draws it there has not been found. A
+       clamp of larger area at the same W/L would narrow VGND's spread, and was not tried.
+     - holdnm bench, row hold_noise_margin (CI, 2026-12-25: no figure from that sample).

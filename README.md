@@ -8,9 +8,12 @@ a diode clamp raises the array's virtual ground, and always-on clamps hold every
 analog block is a hand-written ngspice subcircuit on the kit's devices, and the power-mode sequencer
 is SystemVerilog synthesised to sky130_fd_sc_hd.
 
-The whole macro works on transistors at every corner, and the design review's findings are repaired
-(`doc/design_review.rst`). What is not met or not built yet is listed in `signoff/pending`: the
-error model, the drawn slice and the sign-off's cost, among others.
+The slice is drawn and passes DRC and LVS, and the whole macro reads every bit at every corner on
+sixteen extracted slices. Two rows that the schematic met are missed on the extracted slice
+(active power at tt and one mismatch sample of the hold margin at fs), so the sign-off fails; see
+Results. The design review's findings and their fixes are in `doc/design_review.rst`. What else is
+not met or not built yet is listed in `signoff/pending`: the error model and the sign-off's cost,
+among others.
 
 ## Block diagram
 ```
@@ -28,31 +31,65 @@ error model, the drawn slice and the sign-off's cost, among others.
  DOUTA/B[15:0] ◄─ [sky130_fd_sc_hd__lpflow_inputiso0p_1, always on] ◄─ [dout_latch] ◄─ sense_amp
 ```
 
+## Drawn slice
+<img src="doc/plots/slice_layout.png" alt="The drawn slice: bitcell column at the top, port A's and port B's sense amplifiers, footer at the foot" width="150" align="right">
+
+The slice is one column of the array, drawn by `layout/slice.py` under the kit's logic rules:
+sixteen bitcells in mirrored rows, both ports' sense amplifiers with their input pairs as
+common-centroid quads (dummy, A, B, B, A, dummy), and the footer segment with its clamp at the
+column's foot. It is 7.72 um wide and 134.96 um tall, 1,041.9 um2 as signoff measures it. The
+picture (written by the same script) shows, from the top, the column, port A's amplifier, port B's
+amplifier (mirrored) and the footer.
+
+| Block | Width x height (um) | Drawn as |
+|---|---|---|
+| bitcell | 4.20 x 3.67 (pitch) | met2 tracks VDD, BLA, BLBA, VGND, BLBB, BLB, VSS on a 0.6 um pitch; met1 wordlines; a substrate and a well tap every two rows |
+| sense amplifier | 6.50 x 29.71 | rows mirrored about the centre line; each input-pair finger on its own island, so DP and DN see equal junctions |
+| footer segment and clamp | 4.25 x 10.0 | four 7.5 um fingers, the clamp beside them, a p+ tap strap under both |
+
+Port A's bitlines drop straight into its amplifier on met2; port B's and VGND pass over port A's
+amplifier on met3. Every port is labelled on metal in the top cell. `signoff/slice.toml` signs the
+slice off alone (DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen,
+extraction of capacitance, and the read bench on the extracted netlist), and `signoff/dpram.toml`
+simulates sixteen copies of the extracted netlist in every whole-macro bench. The layout's design
+is in `doc/notes/layout-slice.md`, `layout-bitcell.md` and `layout-sense-amp.md`.
+
 ## Results
-Every figure is from the **schematic**: the hand-written transistor netlists with estimated wire
-loads. Nothing is drawn or extracted yet, and no figure comes from the model, which is not built.
-Judged corners are in bold. The other figures are printed by the same benches for information.
+The whole-macro benches (macro, access, holdnm, retention, wake, power) simulate sixteen copies of
+the **extracted** slice inside the schematic periphery. The block benches (senseamp, readnm) and the
+sequencer's runs are on the **schematic**, which no layout changes. signoff's table marks the
+macro rows "schematic", because the periphery around the slice is not drawn. No figure comes from
+the model, which is not built. Judged corners are in bold.
 
 Runs named below:
-- **[CI]** `signoff run signoff/dpram.toml`, whole, in `.ci/run` in a fresh clone with an empty
-  HOME, 2026-12-25, on commit 58dc06f (these sources but for the documents). Every row is judged at
-  its corners, and the mismatch rows use the kit's per-instance mismatch with fixed seeds. Its verdict
-  is SIGNOFF OPEN: everything that failed is on the pending list (the error model's row).
-- **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner, on the same
-  circuits, 2026-12-25.
-- **[S-1]** the same, 2026-12-24, on the cells before the sense timing was repaired.
+- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, on commit 7925d93: `time make
+  signoff` ran `signoff/dpram.toml` whole, at five jobs. Its verdict is **SIGNOFF FAIL**: besides the
+  error model's row (pending), two rows met before are missed on the extracted slice, active_power
+  and hold_noise_margin (below). CI is red. `make signoff` stops at the first failing configuration,
+  so the slice's configuration did not run inside CI.
+- **[slice]** `make lvs JOBS=5` in the same clone after CI: `signoff run signoff/slice.toml` whole,
+  verdict **SIGNOFF PASS**: DRC with zero errors in both decks, LVS matched, 239.1 fF of extracted
+  wiring, both slice rows met at every corner and the layout fault caught (6.6 min of wall time).
+- **[CI-6]** the previous CI (commit 58dc06f), every bench on the schematic with estimated wire
+  loads, kept for comparison.
+- **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner, 2026-12-25.
 
 | Row (specification) | Limit | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
-| function_typical, function: macro.bit_errors | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
+| function_typical, function: macro.bit_errors, extracted slice | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
 | function_coverage: macro.bits_checked | >= 768 | **1536** | **1536** | **1536** | **1536** | **1536** | [CI] |
-| read_access: access.t_access_ns | <= 5 ns | **1.289** | **1.943** | **0.989** | **1.636** | **1.630** | [CI] |
-| sense_offset_sigma: senseamp.offset_mv, sigma of 30 | <= 8 mV | **7.30** | **6.71** | **7.34** | **7.29** | **6.89** | [CI] |
-| read_noise_margin: readnm.rnm_mv, worst of 20 | >= 80 mV | **352** | **370** | **308** | **280** | **366** | [CI] |
-| hold_noise_margin: holdnm.hnm_mv, worst of 20 | >= 100 mV | **605** | **536** | **618** | **465** | **554** | [CI] |
-| retention_current: retention.i_ret_na | <= 500 nA (stretch 200) | | | **17.39** | | | [CI] |
-| wakeup: wake.t_wake_ns | <= 50 ns | | **41.59** | 40.68 | | | [CI] ss, [S] ff |
-| active_power: power.p_active_mw | <= 1.5 mW | **1.340** | 1.057 | | | | [CI] tt, [S] ss |
+| read_access: access.t_access_ns, extracted slice | <= 5 ns | **1.574** | **2.378** | **1.197** | **1.980** | **2.013** | [CI] |
+| read_access, schematic | <= 5 ns | 1.289 | 1.943 | 0.989 | 1.636 | 1.630 | [CI-6] |
+| sense_offset_sigma: senseamp.offset_mv, sigma of 30, schematic | <= 8 mV | **7.30** | **6.71** | **7.34** | **7.29** | **6.89** | [CI] |
+| read_noise_margin: readnm.rnm_mv, worst of 20, schematic | >= 80 mV | **352** | **370** | **308** | **280** | **366** | [CI] |
+| hold_noise_margin: holdnm.hnm_mv, worst of 20, extracted slice | >= 100 mV | **615** | **548** | **626** | **476** | **558 of 19; sample 12 FAILED** | [CI] |
+| hold_noise_margin, schematic | >= 100 mV | 605 | 536 | 618 | 465 | 554 | [CI-6] |
+| retention_current: retention.i_ret_na, extracted slice | <= 500 nA (stretch 200) | | | **17.44** | | | [CI] |
+| wakeup: wake.t_wake_ns, extracted slice | <= 50 ns | | **41.97** | | | | [CI] |
+| active_power: power.p_active_mw, extracted slice | <= 1.5 mW | **1.699 FAILED** | | | | | [CI] |
+| active_power, schematic | <= 1.5 mW | 1.340 | | | | | [CI-6] |
+| slice_function: sliceread.bit_errors, extracted | 0 bits | **0** | **0** | **0** | **0** | **0** | [slice] |
+| slice_coverage: sliceread.bits_checked, extracted | >= 64 | **64** | **64** | **64** | **64** | **64** | [slice] |
 | model_agreement: model.split_error_pct | <= 10 % | not built (pending) | | | | | |
 | model_ber (stretch) | <= 1e-9 | not built (pending) | | | | | |
 | sequencer_bench: seqbench.failures | 0 | **0** (Icarus, RTL and gates) | | | | | [CI] |
@@ -60,43 +97,47 @@ Runs named below:
 | sequencer_setup_slack / hold_slack | >= 0 ns | **1.498 / 0.124** (slow and fast Liberty, 5% derate) | | | | | [CI] |
 | sequencer_route: seqflow.route_violations | 0 | **0** | | | | | [CI] |
 
+Both planted circuit faults were caught in [CI], and the planted layout fault
+(slice_vgnd_via_missing) in [slice].
+
+Two rows fail on the extracted slice and are not met:
+- active_power at tt is 1.699 mW against 1.5 mW (1.340 mW on the schematic). The bitlines carry
+  twice the estimated wiring, and the timer now holds the wordline for four copies of the read
+  path instead of twelve. Which of the two costs what has not been measured.
+- hold_noise_margin at fs_1v62_70: mismatch sample 12 gave no figure, because two cells lost
+  their data while the bench searched for the clamp's equilibrium, which it found at a VGND of
+  525 mV (about 300 mV in the other samples). The other 99 samples hold 476 mV or more.
+
 Figures that no row names, from the same benches:
 
 | Figure | Budget (design review) | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
-| access: split_at_sae_mv, smallest of port A / B | 150-250 at ss, sf; >= 100 | 217.9 / 218.0 | 170.6 / 171.2 | 257.0 / 258.3 | 228.6 / 230.7 | 167.0 / 167.4 | [CI] |
-| access: largest split at SAE, mV | <= 0.4 VDD | 244.8 | 189.2 | 294.4 | 258.7 | 185.7 | [CI] |
-| power: bit_errors of 128 | 0 | 0 | 0 | | | | [CI] tt, [S] ss |
-| power: VVDD lowest dip / mean droop, mV | <= 50 at ss (DR12) | 55.6 / 4.9 | 44.0 / 5.5 | | | | [S] |
-| wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.48 | 99.43 | | | [CI] ss, [S] ff |
-| wake: rush before the first READY, mA | <= 10 at ff (DR13) | | 3.63 | 8.79 | | | [CI] ss, [S] ff |
-| retention: VGND / VVDD in retention, mV | VDD - VGND >= 1.25 V | | | 200.5 / 62.6 | | | [S] |
-| coupling: coupled_diff_mv | <= 20 (DR3) | 0.66 | 0.42 | 1.61 | 0.56 | 0.89 | [S-1] |
+| access: split_at_sae_mv, smallest of port A / B, extracted slice | 150-250 at ss, sf; >= 100 | 248.4 / 197.4 | 193.3 / 149.6 | 287.3 / 230.2 | 222.3 / 172.4 | 208.4 / 167.7 | [CI] |
+| access: split at SAE, port A / B, schematic | | 217.9 / 218.0 | 170.6 / 171.2 | 257.0 / 258.3 | 228.6 / 230.7 | 167.0 / 167.4 | [CI-6] |
+| access: largest split at SAE, mV, extracted slice | <= 0.4 VDD | 265.8 | 205.3 | 310.4 | 237.3 | 223.2 | [CI] |
+| power: bit_errors of 128 | 0 | 0 | | | | | [CI] |
+| wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.48 | | | | [CI] |
+| retention: VGND in retention, mV | VDD - VGND >= 1.25 V | | | 200.8 | | | [CI] |
+| coupling: coupled_diff_mv, extracted slice | <= 20 (DR3) | 5.49 | 5.02 | 3.57 | 2.51 | 5.00 | [S] |
+| coupling, schematic | | 0.66 | 0.42 | 1.61 | 0.56 | 0.89 | [S], 2026-12-24 |
+| sliceread: split_a_mv / split_b_mv, extracted | | 219.1 / 184.9 | 175.3 / 148.5 | 257.8 / 217.4 | 204.1 / 171.8 | 185.9 / 157.7 | [slice] |
 
-The figures at the six crossings of the specification's ranges are in `doc/crossings.md`.
+The figures at the crossings of the specification's ranges in `doc/crossings.md` are from the
+schematic; `make crossings` was not run on the extracted slice.
 
 ## Sign-off cost
 | Run | Wall time | CPU, user plus sys | Limit |
 |---|---|---|---|
-| `time make signoff` in [CI], four jobs (at most four whole-macro runs at once), eight cores | 67.6 min (4,053 s) | 253.0 core-minutes (15,027 s user, 153 s sys) | 200 core-minutes |
-| the whole `.ci/run` in [CI] | 68.0 min (4,080 s) | | 120 min |
+| `time make signoff` in [CI], five jobs, eight cores (the macro configuration only, since it failed) | 81.0 min (4,861 s) | 362.7 core-minutes (21,569 s user, 194 s sys) | 200 core-minutes |
+| the same in [CI-6], schematic, four jobs | 67.6 min (4,053 s) | 253.0 core-minutes | 200 core-minutes |
 
-The sign-off is 27% over its 200 core-minutes. Each ngspice run is one thread, so the time from its
-deck's writing to its log's last line, taken from the files in CI's run folders, gives roughly
-where the CPU went:
-
-| Bench | Runs | Minutes |
-|---|---|---|
-| macro | 5 corners | 177.0 (25.8-41.8 a corner) |
-| access | 5 corners | 33.1 |
-| holdnm, readnm | 100 mismatch runs each | 7.6, 3.7 |
-| senseamp | 150 mismatch runs | 6.6 |
-| wake, power, retention | 1 corner each | 8.8, 4.3, 3.0 |
-| the planted faults, the sequencer's bench and flow, set-up | | the rest, about 9 |
-
-The macro bench alone nearly fills the budget. The attempts and what is left are in
+The sign-off is 81% over its 200 core-minutes, and the slice's configuration (about five corners of
+a 6-minute read bench) comes on top. The five macro runs took 45.9 to 57.9 minutes each on the
+extracted slice, against 25.8 to 41.8 on the schematic. A first CI at four jobs was stopped after 37
+minutes, because it would have run about 140 minutes against CI's 120; five jobs run the macro
+bench's five corners together in 21 of the machine's 23 GiB. The attempts and what is left are in
 `doc/notes/benches-07-macro-cost.md`, and the row stays open as `r4_signoff_cost` in
-`signoff/pending`. On a 2-core machine the same CPU would take about 127 minutes of wall time.
+`signoff/pending`. On a 2-core machine the same CPU would take about three hours.
 ## Set-up and use
 Two commands set up a fresh machine (Debian, with ngspice 45, Yosys, Icarus Verilog, the OpenROAD
 flow scripts, the sky130A kit under `$PDK_ROOT` and `signoff`, as this project's machines have) and
@@ -112,9 +153,11 @@ configuration in `signoff/`), and prints `signoff/pending`. Other targets:
     make sim CORNER=ss_1v62_m20   # the macro bench at another corner
     make mc BENCH=senseamp        # the fixed-seed mismatch run (30 samples) of the sense amplifier
     make bench BENCH=access CORNER=ff_1v98_70
-    make signoff                  # what CI runs; about 1.5 hours at four jobs on eight cores
+    make signoff                  # what CI runs; about 1.4 hours at five jobs on eight cores
     make -k crossings JOBS=4 MACRO_JOBS=4   # every block's bench at the crossings (doc/crossings.md)
-    make layout lvs / make shmoo  # not built yet: they say so and fail
+    make layout                   # draw the slice: build/layout/dpram_slice.gds and its picture
+    make lvs                      # the slice's sign-off: DRC, LVS, extraction, the read bench on it
+    make shmoo                    # not built yet: it says so and fails
 
 ## Sign-off
 The project needs `signoff`, the sign-off tool installed on its machines (`signoff help`). It runs
@@ -135,7 +178,12 @@ for what `signoff` checks.
 - `benches/`: the ngspice decks, their stimulus generator `gen_stimulus.py` (it writes the
   `*_stim.sp`, `*_strobes.txt` and `dut.sp` files) and the post scripts that measure from the
   waveforms (`check_reads.py`, `measure_access.py`, `measure_wake.py`), with their tests in `tests/`.
-- `signoff/`: the configuration, the locked-limits copies and the pending list.
+- `layout/`: the slice's layout script `slice.py` (klayout.db, run by `$PYTHON_EXE`), which places
+  the blocks drawn by `bitcell.py`, `sense_amp.py` and `footer_seg.py` with the drawing steps of
+  `draw.py`. The GDS goes to `build/layout/` and is never committed; the picture
+  `doc/plots/slice_layout.png` is written by the same script.
+- `signoff/`: the configurations (`dpram.toml` for the macro, `slice.toml` for the drawn slice), the
+  locked-limits copies and the pending list.
   `signoff/crossings/` holds the crossings' corners. `tests/faults/` holds the planted faults.
 - `doc/design_review.rst`: each finding of the design reviews, its fix and what covers it.
   `doc/crossings.md`: the figures at the crossings. `doc/notes/`: one note a block on its design,

@@ -81,3 +81,18 @@ a macro bench at the 16 minutes a corner aimed at above (80 in all) would bring 
 the budget. The macro bench's cost a cycle is what stands between the sign-off and its limit. The row stays open (`r4_signoff_cost`). Three
 attempts are recorded above (attempts 1 to 3). The levers left are the device count of the
 whole-macro decks and the number of whole-macro benches, and neither was tried.
+
+## On the extracted slice
+Each whole-macro bench now simulates sixteen extracted slices: 189 devices a slice against the
+schematic's 178 (the footer's and input pairs' extra fingers and the pairs' tied-off dummies) and
+871 capacitors a slice. The access bench at tt_1v80_27 took 10.3 min of wall time on one core
+against about 6.6 on the schematic. A copy of the extracted netlist with every capacitor under
+0.2 fF moved to ground (247 of 871 kept, the total unchanged, through the configuration's
+`extracted` key in a scratch copy, 2026-12-25) took 9.25 min against 9.0 min for the full netlist
+run beside it, so the capacitors are not what costs. These runs had the timer's twelve copies. The
+6% more devices do not explain the rest of the rise, which was not taken apart further.
+
+The first CI of the drawn slice (2026-12-25, four jobs) was stopped after 37 minutes: its four
+macro runs had taken 36.5 min of CPU each and none had finished, which put the whole run near
+140 minutes against CI's 120. The sign-off now runs at five jobs, so the macro bench's five corners
+run together; five runs hold 21 of the machine's 23 GiB.

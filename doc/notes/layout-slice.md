@@ -43,3 +43,7 @@ three more fingers, the input pairs' two more fingers each, and their four tied-
 `signoff run signoff/slice.toml --only drc,lvs,pex` gave zero DRC errors in both decks and an LVS
 match on the first assembly after the VSS spine was added. Without the spine, LVS reported that
 both amplifiers' nfets reached the rest of VSS only through the substrate.
+
+In CI's clone (2026-12-25), `make lvs JOBS=5` gave SIGNOFF PASS for the slice: zero DRC errors,
+LVS matched, 239.1 fF of extracted wiring, 0 bit errors of 64 at all five corners, and the planted
+fault slice_vgnd_via_missing caught by LVS (98 nets in the layout against 97).
