@@ -268,8 +268,9 @@ Findings from the slice's layout, its checks and its extracted netlist.
      - On the extracted slice the active power at tt is 1.699 mW against 1.5 mW (1.340 mW on the
        schematic).
      - high
-     - None yet. Not met: the wiring and the longer sense window each add switched capacitance, and
-       their shares have not been measured.
+     - None yet. Not met. The timer's copies do not move it (1.6985 mW with twelve, 1.6976 mW with
+       six, power bench at tt with a scratch timer), so it comes with the extracted slice's wiring
+       and devices, whose shares have not been measured.
      - power bench, row active_power (CI, 2026-12-25: failed).
    * - L7
      - Hold margin at fs_1v62_70, mismatch sample 12 of the extracted slice: two cells lost their data

@@ -102,8 +102,9 @@ Both planted circuit faults were caught in [CI], and the planted layout fault
 
 Two rows fail on the extracted slice and are not met:
 - active_power at tt is 1.699 mW against 1.5 mW (1.340 mW on the schematic). The bitlines carry
-  twice the estimated wiring, and the timer now holds the wordline for four copies of the read
-  path instead of twelve. Which of the two costs what has not been measured.
+  twice the estimated wiring. The timer's copies do not move it: the power bench at tt gave 1.6985
+  mW with twelve copies and 1.6976 mW with six ([S] with a scratch timer), so the rise comes with
+  the extracted slice itself.
 - hold_noise_margin at fs_1v62_70: mismatch sample 12 gave no figure, because two cells lost
   their data while the bench searched for the clamp's equilibrium, which it found at a VGND of
   525 mV (about 300 mV in the other samples). The other 99 samples hold 476 mV or more.

@@ -40,3 +40,7 @@ Four copies put port B's split at ss at the low end of the design review's 150-2
 2.38 ns of access against the 5 ns limit. The figures at every corner come from CI. Port B stays
 about 45 mV below port A because of its heavier bitlines; equal bitline loads for the two ports
 would need port B's pair routed beside the amplifiers instead of over port A's.
+
+The timer's copies do not set the active power on the extracted slice: the power bench at
+tt_1v80_27 gave 1.6985 mW with twelve copies, 1.6976 mW with six and 1.699 mW (CI) with four,
+against the 1.5 mW limit, so the power row's miss comes with the extracted slice itself.
