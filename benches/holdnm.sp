@@ -43,9 +43,11 @@ VFQB FQB 0 pwl(0 {vdd} 2u {vdd} 1.002m 0)
 RFQB FQB xs.xr7.qb 1e15
 
 * checkerboard, odd rows 1
-* The .ic holds the 15 other cells while each transient's initial point is found, because gmin
-* stepping dropped their .nodeset states in some samples at sf and ss. Their low nodes then rise to
-* VGND within ns, so the curves are taken only after the first 2 us.
+* The .ic holds all 16 cells while each transient's initial point is found, because gmin stepping
+* dropped their .nodeset states in some samples at sf and ss, and left row 7 at its metastable point
+* through the whole VGND search in one sample at fs (array-14). Their low nodes then rise to VGND
+* within ns. In the curves the 1-ohm source overrides row 7's .ic from the first step, and the curves
+* are taken only after the first 2 us.
 .nodeset
 + v(xs.xr0.q)=0 v(xs.xr0.qb)={vdd}
 + v(xs.xr1.q)={vdd} v(xs.xr1.qb)=0
@@ -71,6 +73,7 @@ RFQB FQB xs.xr7.qb 1e15
 + v(xs.xr4.q)=0 v(xs.xr4.qb)={vdd}
 + v(xs.xr5.q)={vdd} v(xs.xr5.qb)=0
 + v(xs.xr6.q)=0 v(xs.xr6.qb)={vdd}
++ v(xs.xr7.q)={vdd} v(xs.xr7.qb)=0
 + v(xs.xr8.q)=0 v(xs.xr8.qb)={vdd}
 + v(xs.xr9.q)={vdd} v(xs.xr9.qb)=0
 + v(xs.xr10.q)=0 v(xs.xr10.qb)={vdd}
