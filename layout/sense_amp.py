@@ -12,8 +12,8 @@ TRACK_VVDD = 6.2
 SUPPLY_BAR = (WIDTH - TRACK_VVDD - 0.13, TRACK_VVDD + 0.13)
 TRACK_OUTB = 1.2
 TRACK_OUT = 5.3
-TRACK_DP = XC - 1.15
-TRACK_DN = XC + 1.15
+TRACK_DP = XC - 0.865  # in the pair's DP | DN gap
+TRACK_DN = XC + 0.865  # in the pair's DN | DP gap
 TRACK_XA = XC - 0.35
 TRACK_XB = XC + 0.35
 TRACK_MID = XC        # SAE below the tail, S above it
@@ -222,13 +222,11 @@ def sense_amp(layout):
     s.box(LI, xr[1] - 0.085, N_CROSS - 0.385, xr[1] + 0.085, N_CROSS + 0.2)
     s.box(LI, xr[1] - 0.085, N_CROSS - 0.385, xg[1], N_CROSS - 0.215)
     for i, track, y in ((0, TRACK_DP, N_CROSS + 1.5), (3, TRACK_DN, N_CROSS + 2.5)):
-        s.mcon(xr[i], y)
-        s.via(track, y)
-        hwire(s, MET1, TRACK_DP - 0.13, TRACK_DN + 0.13, y, 0.32)
-    xa_top = N_CROSS + 4.5
+        strap(s, xr[i], track, y)
+    xa_low = N_CROSS + 0.45
     for i, track in ((1, TRACK_XA), (2, TRACK_XB)):
-        strap(s, xr[i], track, xa_top)
-        vwire(s, MET2, track, over - 0.16, xa_top + 0.16, 0.14)
+        strap(s, xr[i], track, xa_low)
+        vwire(s, MET2, track, over - 0.16, xa_low + 0.16, 0.14)
 
     # tail XMT: S [SAE] VSS
     tg, tr = islands(s, "n", TAIL, 1.0, 0.15, [(1, None)])
@@ -246,20 +244,22 @@ def sense_amp(layout):
     hwire(s, MET1, tr[0] - 0.115, TRACK_MID + 0.13, top_t + 0.3)
     s.via(TRACK_MID, top_t + 0.3)
 
-    # input pair, A B B A, one finger an island so that DP and DN each face the other:
-    # S [dummy] S [INP] DP | DN [INN] S | S [INN] DN | DP [INP] S [dummy] S
-    ig, ir = islands(s, "n", PAIR, 6, 0.3, [(2, None), (1, None), (1, None), (2, None)])
+    # input pair A B B A between dummies on VSS; the B fingers share S, and every drain
+    # region faces a drain of the other side:
+    # VSS [d] VSS | S [INP] DP | DN [INN] S [INN] DN | DP [INP] S | VSS [d] VSS
+    ig, ir = islands(s, "n", PAIR, 6, 0.3, [(1, None), (1, None), (2, None), (1, None), (1, None)])
     top_i = PAIR + 6
-    dp, dn = (ir[2], ir[7]), (ir[3], ir[6])
-    src = (ir[0], ir[1], ir[4], ir[5], ir[8], ir[9])
-    s_level, dp_level, dn_level = PAIR + 1.0, PAIR + 2.5, PAIR + 3.5
+    src, dp, dn = (ir[2], ir[5], ir[8]), (ir[3], ir[7]), (ir[4], ir[6])
+    dp_level, s_level, dn_level = PAIR + 0.35, PAIR + 0.85, PAIR + 1.35
     for x in src:
         s.mcon(x, s_level)
     hwire(s, MET1, src[0], src[-1], s_level, 0.32)
     s.via(TRACK_MID, s_level)
-    vwire(s, MET2, TRACK_MID, top_t + 0.14, s_level + 0.16, 0.14)
 
-    # DP and DN: bars of one length over the pair and the cross pair, tracks of one length
+    # S track runs on under the DN bar, so that it crosses both drain bars
+    vwire(s, MET2, TRACK_MID, top_t + 0.14, dn_level + 0.16, 0.14)
+
+    # DP and DN: bars of one length over the pair, tracks of one length down to the precharge
     for xs, track, y in ((dp, TRACK_DP, dp_level), (dn, TRACK_DN, dn_level)):
         for x in xs:
             s.mcon(x, y)
@@ -283,10 +283,13 @@ def sense_amp(layout):
     hwire(s, MET1, ig[1] - 0.115, ig[4] + 0.115, inp_level)
     s.via(PIN_INP, inp_level)
 
-    # dummies: gate strapped in li to the outer S diffusion
-    for gate, outer in ((ig[0], ir[0]), (ig[5], ir[9])):
-        s.box(LI, outer - 0.085, top_i - 0.2, outer + 0.085, gate_level + 0.085)
-        s.box(LI, min(gate, outer) - 0.085, gate_level - 0.085, max(gate, outer) + 0.085, gate_level + 0.085)
+    # dummies: gate and both sides joined in li over the gate, up to the head VSS rail in met1
+    for outer, inner in ((ir[0], ir[1]), (ir[10], ir[9])):
+        for x in (outer, inner):
+            s.box(LI, x - 0.085, top_i - 0.2, x + 0.085, gate_level + 0.085)
+        s.box(LI, min(outer, inner) - 0.085, gate_level - 0.085, max(outer, inner) + 0.085, gate_level + 0.085)
+        s.mcon(outer, gate_level)
+        vwire(s, MET1, outer, gate_level, STAP + 0.2)
 
     # substrate tap and VSS rail at the head, VSS track between the rails
     vss_head_level = STAP + 0.205

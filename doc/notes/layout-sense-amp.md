@@ -21,7 +21,7 @@ Rows from the foot to the head (y is the bottom edge of the row's diffusion):
 | well tap, VVDD rail | 11.85 | | |
 | cross nfets, w 6 | 12.91 | XM3, XM4 | DP [XB] XA, XB [XA] DN |
 | tail, w 1 | 20.16 | XMT | S [SAE] VSS |
-| input pair, w 6 | 21.81 | dummy, XM1, XM2, XM2, XM1, dummy | S [d] S [INP] DP, DN [INN] S, S [INN] DN, DP [INP] S [d] S |
+| input pair, w 6 | 21.81 | dummy, XM1, XM2 XM2, XM1, dummy | VSS [d] VSS, S [INP] DP, DN [INN] S [INN] DN, DP [INP] S, VSS [d] VSS |
 | substrate tap, VSS rail | 29.16 | | |
 
 The logic rows share their six gates in vertical poly from the nfets to the pfets. One well covers
@@ -53,42 +53,57 @@ xc + 0.6, and OUT and OUTB swap sides (x = 1.2 and 5.3).
 ## Matching
 
 The input pair is four 6 um fingers of l 0.3 in the order A B B A (A is XM1 on INP, B is XM2 on
-INN), each finger on its own island. Because the islands read DP | DN ... DN | DP, every drain
-region faces a drain of the other side across a 0.27 um gap, and DP and DN get the same junction
-(5.46 um2, 40 um from the extraction). The dummies share the outer islands with the sources, so
-their diffusion is S on both sides.
+INN) on three islands: S [A] DP | DN [B] S [B] DN | DP [A] S. The two B fingers share their source
+region, and every drain region is the end of an island that faces a drain of the other side across
+a 0.27 um gap. DP and DN therefore get the same junction (two 0.29 um ends each, 3.48 um2 from the
+pair and 1.74 um2 from XM3 or XM4, 5.46 um2 and 40 um in all). The row is mirrored about xc.
 
-The DP and DN bars over the pair and over XM3/XM4 have one length (3.16 and 2.56 um) and width, and
-the DP and DN tracks (x = xc -+ 1.15) run the same length (19.0 um) from the precharge row to the
-pair. The DP track sits in the gap between the first and second island of the pair, the DN track in
-the gap between the third and fourth. The supply bars of the pfet rows and the tail span the full
-width, so that both tracks cross the same bars.
+The dummies are islands of their own, VSS [d] VSS, with gate and both sides joined in li over the
+gate and taken to the head VSS rail in met1. A column would otherwise stand 0.12 um from its own
+gate pad's li. The LVS drops the dummies, and they load no node of the amplifier. The earlier cut had the dummies on S, sharing the outer islands with the sources, which
+put 18.6 um2 of junction and 3.6 um2 of dummy gate on S. S now holds 5.45 um2 (two 1.74 um2 ends,
+the shared 1.68 um2 middle and the tail's 0.29 um2) and no gate. The reasons and the energy figures
+are in the note on the amplifier's energy per decision.
+
+The pair's bars lie at its foot, in the order DP (y = PAIR + 0.35), S (+ 0.85), DN (+ 1.35), so that
+each drain bar lies 0.5 um from the S bar. The DP and DN bars have one length (2.59 um) and width.
+The DP and DN tracks (x = xc -+ 0.865) sit in the pair's DP | DN and DN | DP gaps and run the same
+length (16.8 um) from the precharge row to the top of the DN bar, so that each track crosses the
+other side's bar and the S bar once. The S track runs on under the DN bar for the same reason. The
+supply bars of the pfet rows and the tail span the full width, so that both tracks cross the same
+bars.
 
 XM3/XM4 are one 6 um finger each, mirrored about xc (DP [XB] XA | XB [XA] DN). Each gate is strapped
-in li to the other side's drain, XM3's above the row and XM4's below it. A common-centroid quad of
-3 um fingers would take four islands and 4.4 um of width, and was not drawn in this cut.
+in li to the other side's drain, XM3's above the row and XM4's below it. The DP and DN tracks pass
+over their own source regions, which join them on short mirrored bars, and XA and XB leave the row
+at its foot (y = N_CROSS + 0.45) to shorten their tracks. A common-centroid quad of 3 um fingers
+would take four islands and 4.4 um of width, and was not drawn.
 
-Extracted wiring (Magic, capacitance only, sum of every coupling on the node):
+Extracted wiring (Magic, capacitance only, sum of every coupling on the node, block alone):
 
 | Node | Wiring (fF) | Node | Wiring (fF) |
 |---|---|---|---|
-| DP | 5.87 | DN | 5.79 |
-| XA | 5.57 | XB | 5.55 |
+| DP | 5.35 | DN | 5.29 |
+| XA | 4.95 | XB | 4.94 |
 | YA | 0.88 | YB | 0.88 |
-| INP | 1.71 | INN | 1.28 |
+| INP | 1.58 | INN | 1.18 |
 | OUT | 2.64 | OUTB | 2.45 |
+| S | 3.82 | SAE | 4.83 |
 
 INP is heavier than INN because the INP bar joins the outer fingers over the INN bar and both pins sit
-left of xc. The bitline (about 30 fF) swamps the difference. S holds 18.6 um2 of junction, most of
-it from the dummies' source diffusion, and 4.0 fF of wiring.
+left of xc. The bitline (about 30 fF) swamps the difference. DP couples more to VSS (the track at
+x = 0.3) and DN more to VVDD (the track at x = 6.2), and the two nearly cancel. In the drawn slice,
+port A's DN carries 0.39 fF more than its DP (5.97 against 5.58 fF), because port B's bitlines and
+VGND pass over the DN half of port A's amplifier on met3. Port B's amplifier, which has no met3 over
+it, gives 5.55 and 5.47 fF.
 
-The first cut placed the dummies on islands of their own, tied to VSS, with the pair as two islands
-DP S DN | DN S DP. The extraction then gave DP 5.48 fF and DN 5.03 fF, because the outer DP drains
-faced the VSS dummies while the inner DN drains faced each other. To size that error, the offset
-deck of sample 1 was rerun with the PDK's spinit (offset -12.5 mV as in the sign-off run). Adding
-0.53 fF to DP moved the offset to -8.75 mV, and adding 0.12 fF to XB moved it to -15.0 mV. The bench
-resolves 2.5 mV, so a few tenths of a femtofarad between the sides are worth millivolts, and the
-pair was rearranged as above.
+A cut before this one placed the dummies on islands of their own, tied to VSS, with the pair as two
+islands DP S DN | DN S DP. The extraction then gave DP 5.48 fF and DN 5.03 fF, because the outer DP
+drains faced the VSS dummies while the inner DN drains faced each other. To size that error, the
+offset deck of sample 1 was rerun with the PDK's spinit (offset -12.5 mV as in the sign-off run).
+Adding 0.53 fF to DP moved the offset to -8.75 mV, and adding 0.12 fF to XB moved it to -15.0 mV.
+The bench resolves 2.5 mV, so a few tenths of a femtofarad between the sides are worth millivolts,
+and every drain region now faces a drain of the other side.
 
 ## Estimated loads in the bench
 
@@ -96,9 +111,9 @@ The wire loads CXA, CXB, CDP and CDN (0.5 fF each) are no longer in `cells/sense
 LVS refuses ideal capacitors. The offset testbench puts them on the same nodes (XSA.XA, XSA.XB,
 XSA.DP, XSA.DN). The mismatch run
 `signoff sim signoff/dpram.toml senseamp --corner tt_1v80_27 --samples 30 -j 2` gave a sigma of
-7.30 mV, the same as before the move. The extraction above shows about 5.5 fF of wiring on each of
-those nodes, ten times the estimate, so the estimate should be revisited once the extracted netlist
-can be simulated.
+7.30 mV, the same as before the move. With the drawn junctions in the schematic (DP and DN 5.46 um2)
+the same run gives 6.83 mV, and 6.07 mV at ss_1v62_m20. The extraction above shows about 5.3 fF of
+wiring on each of those nodes, ten times the estimate, so the estimate should be revisited.
 
 ## What DRC and LVS taught
 
@@ -113,8 +128,8 @@ can be simulated.
 - Two n implant boxes 0.02 um apart fail nsdm spacing, so each row draws one implant box over all
   its islands.
 - The LVS dropped the dummies when gate, source and drain were all VSS, and kept them (12 nfets
-  against 11) when the gate was on VSS and the diffusion on S. The dummies' gates are therefore
-  strapped to S, which leaves them fully shorted.
+  against 11) when the gate was on VSS and the diffusion on S. A dummy is therefore either wholly
+  on S or wholly on VSS, and this cut puts it on VSS.
 
 ## Checks run
 
@@ -125,4 +140,6 @@ schematic `cells/sense_amp.sp` under the top cell's name):
 
 DRC gave zero errors in the KLayout deck and in Magic, LVS matched, and the extraction ran. A second
 top cell with the block at y = 30.71 um and its copy mirrored about xc at y = 0 (1 um between them)
-gave zero DRC errors in both decks. Abutment with a neighbouring column was not checked.
+gave zero DRC errors in both decks. Both were rerun on the present cut with the same results, and
+`signoff run -j 5 signoff/slice.toml` on the slice that holds it ended SIGNOFF PASS. Abutment with a
+neighbouring column was not checked.
