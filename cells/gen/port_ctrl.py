@@ -102,8 +102,8 @@ def build():
     n.comment("precharge, back on only once ACT and WEN are both low")
     n.nor(["ACTD", "WEN"], "PC1", v, "PN", wp=1.26, wn=0.42)
     n.inv("PC1", "PC2", v, 1.5, 0.75)
-    n.inv("PC2", "PC3", v, 1.5, 0.75)
-    n.inv("PC3", "PCH_N", v, 5.0, 2.5, why="48 precharge gates (40 um) and ~60 um of wire")
+    n.inv("PC2", "PC3", v, 1.0, 0.5)
+    n.inv("PC3", "PCH_N", v, 3.0, 1.5, why="48 precharge gates (27 um) and ~60 um of wire")
     return n
 
 

@@ -44,8 +44,18 @@ input pair (12/0.3 a side) goes into strong inversion and pulls both bitlines do
 | 3 | sense amplifier's input row redrawn (layout-sense-amp-energy) | 1.603 | offset sigma 6.83 mV at tt, 6.07 at ss; slice SIGNOFF PASS | `signoff sim` |
 | 4 | precharge pfets 2 to 1 um, equaliser 1 to 0.5 um, PCH_N's last two stages halved | 1.607 on the slice of CI (from 1.698) | a read's pair restored within 20 mV 0.92 ns after PCH_N at ss (0.70 before); access at ss 2.388 ns, split_at_sae 197.0 / 151.8 mV; sliceread at ss 0 of 64 wrong, split 166.5 / 139.0 mV | `signoff sim`, scratch |
 | 3 and 4 | both | 1.508 | 0 of 128 bits wrong | `signoff sim signoff/dpram.toml power --corner tt_1v80_27` |
+| 5 | on 3: pfets 1/0.15 on SAE between INP/INN and the input pair's gates, so that the pair's channel charge comes from its floating gates and not from the bitlines | 1.585 (from 1.603) | access at ss 2.624 ns (from 2.378); at SAE's 50% the pair's gates held 34-56 mV of the 195-266 mV at the pins (the pfet and the gate, 72 ps at ss); offset sigma 3.5 mV; the SAE net carries two more gates a column | `signoff sim`, a copy of the project |
+| 6 | on 3 and 4: precharge pfets 0.64 um, equaliser 0.42 um (the smallest), PCH_N's driver 3/1.5 um | **1.475** | 0 of 128 bits wrong; access at ss 2.309 ns, split_at_sae 196.0 / 152.0 mV; sliceread at ss 0 of 64 wrong, split 168.6 / 141.7 mV | `signoff sim signoff/dpram.toml power --corner tt_1v80_27`, and access and sliceread at ss |
 
-Attempts 1 and 2 were taken out. The precharge had been sized to restore a written pair in 0.62 ns
+Attempts 1, 2 and 5 were taken out: 5 saved a fifth of what a schematic trial had promised
+(1.187 against 1.276 mW without wire loads), because the tail turns on at SAE = 0.45 V and the pfets
+open only at about 1.2 V, and it cost 0.25 ns of access and most of the split at the pair's gates. The precharge had been sized to restore a written pair in 0.62 ns
 at ss (column-00), against about 7 ns that the cycle leaves once the port's self-timed access has
 ended, so its size bought nothing that the macro used, and PCH_N's load is charged every cycle on
 both ports.
+
+With the precharge at 0.64 um, a read's pair at ss is within 20 mV of VDD and within 5 mV of
+each other 1.85-1.89 ns after PCH_N falls (access bench at ss, 2026-12-25), and at VDD to 0.1 mV at
+the next edge: the cycle leaves about 6 ns after the precharge returns. A written pair, which
+starts from 0 V on one side, was not timed. The margin to the limit is 1.7% (1.475 against
+1.5 mW).
