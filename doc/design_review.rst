@@ -119,7 +119,7 @@ Review of the plan
      - CI over its time.
      - low
      - Benches cut to their cases (R4 below).
-     - the README records the whole signoff run's cost: 362.7 core-minutes in CI on the extracted
+     - the README records the whole signoff run's cost: 344.0 core-minutes in CI on the extracted
        slice (R4 below).
 
 Second review of the plan
@@ -211,7 +211,7 @@ Findings from the netlists and waveforms of the first cut that met every row.
      - Macro program cut from 141 to 79 cycles with every case (its note argues each), its edges
        aligned where no case needs them apart, its largest step 1 ns; power and wake benches
        shortened; retention bench at one operating point.
-     - ``time make signoff`` in CI: 253.0 core-minutes on the schematic, 362.7 core-minutes and 81.0
+     - ``time make signoff`` in CI: 253.0 core-minutes on the schematic, 344.0 core-minutes and 77.3
        minutes of wall time at five jobs on the extracted slice (README); the 200 core-minutes are
        not met (pending r4_signoff_cost, three attempts in the macro bench's cost note).
 
@@ -257,7 +257,8 @@ Findings from the slice's layout, its checks and its extracted netlist.
      - The input pair's dummies with their gates on VSS stayed in the extracted netlist as devices
        that the schematic lacks.
      - low
-     - The dummies' gates, sources and drains are all on the tail node S, so LVS drops them.
+     - The dummies are islands of their own, gate, source and drain all on VSS, so LVS drops them.
+       (A first cut put them on the tail node S, whose junction they then loaded: L6.)
      - slice LVS; the sense amplifier's layout note.
    * - L5
      - A via left out of a supply path cuts a block off without any simulation noticing it at once.
@@ -265,18 +266,22 @@ Findings from the slice's layout, its checks and its extracted netlist.
      - Planted layout fault slice_vgnd_via_missing (the via onto the footer's VGND strap left out).
      - slice configuration's fault check: LVS fails on the patched copy and passes on the clean one.
    * - L6
-     - On the extracted slice the active power at tt is 1.699 mW against 1.5 mW (1.340 mW on the
-       schematic).
+     - On the extracted slice the active power at tt was 1.699 mW against 1.5 mW (1.340 mW on the
+       schematic with its estimated wire loads).
      - high
-     - None yet. Not met. The timer's copies do not move it (1.6985 mW with twelve, 1.6976 mW with
-       six, power bench at tt with a scratch timer), so it comes with the extracted slice's wiring
-       and devices, whose shares have not been measured.
-     - power bench, row active_power (CI, 2026-12-25: failed).
+     - The supply current taken apart by block: the sense amplifiers' S node carried about three
+       times the schematic's junction, and the precharge and its enable were sized for a restore
+       in 0.6 ns that the cycle does not need. The amplifier's input row is redrawn (the B fingers
+       share S, the dummies sit on VSS), and the precharge pfets are 0.64 um with the smallest
+       equaliser and a smaller PCH_N driver: 1.475 mW. Two earlier ends of the read's wordline and
+       an input isolation were tried and taken out (periphery-11).
+     - power bench, row active_power; access bench and slice read bench for the restore and the
+       split.
    * - L7
-     - Hold margin at fs_1v62_70, mismatch sample 12 of the extracted slice: two cells lost their data
-       during the clamp's equilibrium search, at a VGND of 525 mV (about 300 mV elsewhere).
+     - Hold margin at fs_1v62_70, mismatch sample 12 of the extracted slice: no figure, because
+       the bench found VGND at 525 mV (about 300 mV elsewhere) with two cell checks failed.
      - high
-     - None yet. Not met. The other 19 samples at fs settle at 283-318 mV, so sample 12 is an
-       outlier of the drawn devices' mismatch; which device draws it there has not been found. A
-       clamp of larger area at the same W/L would narrow VGND's spread, and was not tried.
-     - holdnm bench, row hold_noise_margin (CI, 2026-12-25: no figure from that sample).
+     - The bench's fault: the row whose curves are traced had no .ic, and in that sample the
+       search's initial point left it at its metastable point, whose crowbar current (8.3 uA)
+       raised VGND. Every row is now held by the .ic (array-14): 563 mV in that sample.
+     - holdnm bench, row hold_noise_margin at every corner.

@@ -8,12 +8,12 @@ a diode clamp raises the array's virtual ground, and always-on clamps hold every
 analog block is a hand-written ngspice subcircuit on the kit's devices, and the power-mode sequencer
 is SystemVerilog synthesised to sky130_fd_sc_hd.
 
-The slice is drawn and passes DRC and LVS, and the whole macro reads every bit at every corner on
-sixteen extracted slices. Two rows that the schematic met are missed on the extracted slice
-(active power at tt and one mismatch sample of the hold margin at fs), so the sign-off fails; see
-Results. The design review's findings and their fixes are in `doc/design_review.rst`. What else is
-not met or not built yet is listed in `signoff/pending`: the error model and the sign-off's cost,
-among others.
+The slice is drawn and passes DRC and LVS, and on sixteen extracted slices the whole macro reads
+every bit at every corner and meets every row of the specification that is built. The sign-off's
+verdict is SIGNOFF OPEN, not SIGNOFF PASS, because the error model is not built yet; only SIGNOFF
+PASS is signed off. The design review's findings and their fixes are in `doc/design_review.rst`.
+What else is not met or not built yet is listed in `signoff/pending`: the error model and the
+sign-off's cost, among others.
 
 ## Block diagram
 ```
@@ -44,7 +44,7 @@ amplifier (mirrored) and the footer.
 | Block | Width x height (um) | Drawn as |
 |---|---|---|
 | bitcell | 4.20 x 3.67 (pitch) | met2 tracks VDD, BLA, BLBA, VGND, BLBB, BLB, VSS on a 0.6 um pitch; met1 wordlines; a substrate and a well tap every two rows |
-| sense amplifier | 6.50 x 29.71 | rows mirrored about the centre line; each input-pair finger on its own island, so DP and DN see equal junctions |
+| sense amplifier | 6.50 x 29.71 | rows mirrored about the centre line; input pair A B B A with the B fingers sharing their source, every drain region facing one of the other side (equal DP and DN junctions), the dummies on VSS islands |
 | footer segment and clamp | 4.25 x 10.0 | four 7.5 um fingers, the clamp beside them, a p+ tap strap under both |
 
 Port A's bitlines drop straight into its amplifier on met2; port B's and VGND pass over port A's
@@ -62,34 +62,36 @@ macro rows "schematic", because the periphery around the slice is not drawn. No 
 the model, which is not built. Judged corners are in bold.
 
 Runs named below:
-- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, on commit 7925d93: `time make
-  signoff` ran `signoff/dpram.toml` whole, at five jobs. Its verdict is **SIGNOFF FAIL**: besides the
-  error model's row (pending), two rows met before are missed on the extracted slice, active_power
-  and hold_noise_margin (below). CI is red. `make signoff` stops at the first failing configuration,
-  so the slice's configuration did not run inside CI.
-- **[slice]** `make lvs JOBS=5` in the same clone after CI: `signoff run signoff/slice.toml` whole,
-  verdict **SIGNOFF PASS**: DRC with zero errors in both decks, LVS matched, 239.1 fF of extracted
-  wiring, both slice rows met at every corner and the layout fault caught (6.6 min of wall time).
-- **[CI-6]** the previous CI (commit 58dc06f), every bench on the schematic with estimated wire
-  loads, kept for comparison.
-- **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner, 2026-12-25.
+- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, on commit e2c001a: `time make
+  signoff` ran `signoff/dpram.toml` and `signoff/slice.toml` whole, at five jobs. CI passed.
+  `signoff/dpram.toml` ended **SIGNOFF OPEN**: every row met but the error model's, which is
+  pending. `signoff/slice.toml` ended **SIGNOFF PASS**: DRC with zero errors in both decks, LVS
+  matched, 234.7 fF of extracted wiring, both slice rows met at every corner and the layout fault
+  caught.
+- **[CI-7]** the CI before it (commit 7925d93), on the first drawn slice, which missed active_power
+  (1.699 mW) and had no figure from one hold-margin sample at fs; kept for comparison.
+- **[CI-6]** the CI before the slice was drawn (commit 58dc06f), every bench on the schematic with
+  estimated wire loads, kept for comparison.
+- **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner, 2026-12-25,
+  on commit e2c001a.
 
 | Row (specification) | Limit | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
 | function_typical, function: macro.bit_errors, extracted slice | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
 | function_coverage: macro.bits_checked | >= 768 | **1536** | **1536** | **1536** | **1536** | **1536** | [CI] |
-| read_access: access.t_access_ns, extracted slice | <= 5 ns | **1.574** | **2.378** | **1.197** | **1.980** | **2.013** | [CI] |
+| read_access: access.t_access_ns, extracted slice | <= 5 ns | **1.521** | **2.309** | **1.158** | **1.932** | **1.933** | [CI] |
 | read_access, schematic | <= 5 ns | 1.289 | 1.943 | 0.989 | 1.636 | 1.630 | [CI-6] |
-| sense_offset_sigma: senseamp.offset_mv, sigma of 30, schematic | <= 8 mV | **7.30** | **6.71** | **7.34** | **7.29** | **6.89** | [CI] |
+| sense_offset_sigma: senseamp.offset_mv, sigma of 30, schematic with the drawn junctions | <= 8 mV | **6.83** | **6.07** | **7.20** | **6.68** | **6.62** | [CI] |
 | read_noise_margin: readnm.rnm_mv, worst of 20, schematic | >= 80 mV | **352** | **370** | **308** | **280** | **366** | [CI] |
-| hold_noise_margin: holdnm.hnm_mv, worst of 20, extracted slice | >= 100 mV | **615** | **548** | **626** | **476** | **558 of 19; sample 12 FAILED** | [CI] |
+| hold_noise_margin: holdnm.hnm_mv, worst of 20, extracted slice | >= 100 mV | **606** | **540** | **615** | **468** | **551** | [CI] |
 | hold_noise_margin, schematic | >= 100 mV | 605 | 536 | 618 | 465 | 554 | [CI-6] |
-| retention_current: retention.i_ret_na, extracted slice | <= 500 nA (stretch 200) | | | **17.44** | | | [CI] |
-| wakeup: wake.t_wake_ns, extracted slice | <= 50 ns | | **41.97** | | | | [CI] |
-| active_power: power.p_active_mw, extracted slice | <= 1.5 mW | **1.699 FAILED** | | | | | [CI] |
+| retention_current: retention.i_ret_na, extracted slice | <= 500 nA (stretch 200) | | | **17.39** | | | [CI] |
+| wakeup: wake.t_wake_ns, extracted slice | <= 50 ns | | **41.89** | | | | [CI] |
+| active_power: power.p_active_mw, extracted slice | <= 1.5 mW | **1.475** | | | | | [CI] |
+| active_power, the first drawn slice | <= 1.5 mW | 1.699 (missed) | | | | | [CI-7] |
 | active_power, schematic | <= 1.5 mW | 1.340 | | | | | [CI-6] |
-| slice_function: sliceread.bit_errors, extracted | 0 bits | **0** | **0** | **0** | **0** | **0** | [slice] |
-| slice_coverage: sliceread.bits_checked, extracted | >= 64 | **64** | **64** | **64** | **64** | **64** | [slice] |
+| slice_function: sliceread.bit_errors, extracted | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
+| slice_coverage: sliceread.bits_checked, extracted | >= 64 | **64** | **64** | **64** | **64** | **64** | [CI] |
 | model_agreement: model.split_error_pct | <= 10 % | not built (pending) | | | | | |
 | model_ber (stretch) | <= 1e-9 | not built (pending) | | | | | |
 | sequencer_bench: seqbench.failures | 0 | **0** (Icarus, RTL and gates) | | | | | [CI] |
@@ -97,31 +99,32 @@ Runs named below:
 | sequencer_setup_slack / hold_slack | >= 0 ns | **1.498 / 0.124** (slow and fast Liberty, 5% derate) | | | | | [CI] |
 | sequencer_route: seqflow.route_violations | 0 | **0** | | | | | [CI] |
 
-Both planted circuit faults were caught in [CI], and the planted layout fault
-(slice_vgnd_via_missing) in [slice].
+Both planted circuit faults and the planted layout fault (slice_vgnd_via_missing) were caught in
+[CI].
 
-Two rows fail on the extracted slice and are not met:
-- active_power at tt is 1.699 mW against 1.5 mW (1.340 mW on the schematic). The bitlines carry
-  twice the estimated wiring. The timer's copies do not move it: the power bench at tt gave 1.6985
-  mW with twelve copies and 1.6976 mW with six ([S] with a scratch timer), so the rise comes with
-  the extracted slice itself.
-- hold_noise_margin at fs_1v62_70: mismatch sample 12 gave no figure, because two cells lost
-  their data while the bench searched for the clamp's equilibrium, which it found at a VGND of
-  525 mV (about 300 mV in the other samples). The other 99 samples hold 476 mV or more.
+The first drawn slice missed two rows that the schematic had met. Active power was 1.699 mW: the
+supply current taken apart by block showed the sense amplifiers' tail node carrying three times the
+schematic's junction and the precharge's enable charging far more gate than its restore needed.
+The amplifier's input row was redrawn and the precharge cut to 0.64 um, which gives 1.475 mW, 1.7%
+under the limit (`doc/notes/periphery-11-active-power-extracted.md`, with the attempts that were
+taken out). The hold margin had no figure from one sample at fs, because the bench left the traced
+row at its metastable point during its search for VGND; the bench now holds every row by its
+initial condition (`doc/notes/array-14-holdnm-metastable-row.md`).
 
 Figures that no row names, from the same benches:
 
 | Figure | Budget (design review) | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
-| access: split_at_sae_mv, smallest of port A / B, extracted slice | 150-250 at ss, sf; >= 100 | 248.4 / 197.4 | 193.3 / 149.6 | 287.3 / 230.2 | 222.3 / 172.4 | 208.4 / 167.7 | [CI] |
+| access: split_at_sae_mv, smallest of port A / B, extracted slice | 150-250 at ss, sf; >= 100 | 251.4 / 199.8 | 196.0 / 152.0 | 288.3 / 231.7 | 223.4 / 174.0 | 212.1 / 170.4 | [CI] |
 | access: split at SAE, port A / B, schematic | | 217.9 / 218.0 | 170.6 / 171.2 | 257.0 / 258.3 | 228.6 / 230.7 | 167.0 / 167.4 | [CI-6] |
-| access: largest split at SAE, mV, extracted slice | <= 0.4 VDD | 265.8 | 205.3 | 310.4 | 237.3 | 223.2 | [CI] |
+| access: largest split at SAE, mV, extracted slice | <= 0.4 VDD | 272.2 | 210.3 | 316.3 | 241.4 | 229.2 | [CI] |
 | power: bit_errors of 128 | 0 | 0 | | | | | [CI] |
-| wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.48 | | | | [CI] |
+| power: VVDD droop, lowest / mean, mV | 50 at ss (DR12) | 50.4 / 5.4 | | | | | [CI] |
+| wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.57 | | | | [CI] |
 | retention: VGND in retention, mV | VDD - VGND >= 1.25 V | | | 200.8 | | | [CI] |
-| coupling: coupled_diff_mv, extracted slice | <= 20 (DR3) | 5.49 | 5.02 | 3.57 | 2.51 | 5.00 | [S] |
+| coupling: coupled_diff_mv, extracted slice | <= 20 (DR3) | 5.88 | 5.49 | 6.10 | 3.12 | 5.49 | [S] |
 | coupling, schematic | | 0.66 | 0.42 | 1.61 | 0.56 | 0.89 | [S], 2026-12-24 |
-| sliceread: split_a_mv / split_b_mv, extracted | | 219.1 / 184.9 | 175.3 / 148.5 | 257.8 / 217.4 | 204.1 / 171.8 | 185.9 / 157.7 | [slice] |
+| sliceread: split_a_mv / split_b_mv, extracted | | 232.0 / 195.7 | 168.6 / 141.7 | 259.5 / 219.0 | 201.6 / 169.7 | 188.7 / 159.7 | [CI] |
 
 The figures at the crossings of the specification's ranges in `doc/crossings.md` are from the
 schematic; `make crossings` was not run on the extracted slice.
@@ -129,16 +132,17 @@ schematic; `make crossings` was not run on the extracted slice.
 ## Sign-off cost
 | Run | Wall time | CPU, user plus sys | Limit |
 |---|---|---|---|
-| `time make signoff` in [CI], five jobs, eight cores (the macro configuration only, since it failed) | 81.0 min (4,861 s) | 362.7 core-minutes (21,569 s user, 194 s sys) | 200 core-minutes |
+| `time make signoff` in [CI], five jobs, eight cores, both configurations | 77.3 min (4,640 s) | 344.0 core-minutes (20,473 s user, 168 s sys) | 200 core-minutes |
+| the same in [CI-7], the macro configuration alone (it failed before the slice's ran) | 81.0 min (4,861 s) | 362.7 core-minutes | 200 core-minutes |
 | the same in [CI-6], schematic, four jobs | 67.6 min (4,053 s) | 253.0 core-minutes | 200 core-minutes |
 
-The sign-off is 81% over its 200 core-minutes, and the slice's configuration (about five corners of
-a 6-minute read bench) comes on top. The five macro runs took 45.9 to 57.9 minutes each on the
-extracted slice, against 25.8 to 41.8 on the schematic. A first CI at four jobs was stopped after 37
-minutes, because it would have run about 140 minutes against CI's 120; five jobs run the macro
-bench's five corners together in 21 of the machine's 23 GiB. The attempts and what is left are in
-`doc/notes/benches-07-macro-cost.md`, and the row stays open as `r4_signoff_cost` in
-`signoff/pending`. On a 2-core machine the same CPU would take about three hours.
+The sign-off is 72% over its 200 core-minutes. The five macro runs dominate it, at 38 to 50
+minutes each in [CI] (46 to 58 in [CI-7], 26 to 42 on the schematic), and the access bench's five
+at 9 to 10 minutes each; the slice's configuration took about 6 minutes of wall time. Five jobs run the macro bench's five corners together in 21 of
+the machine's 23 GiB. The attempts and what is left are in `doc/notes/benches-07-macro-cost.md`,
+and the row stays open as `r4_signoff_cost` in `signoff/pending`. On a 2-core machine the same CPU
+would take about three hours, over CI's 120 minutes.
+
 ## Set-up and use
 Two commands set up a fresh machine (Debian, with ngspice 45, Yosys, Icarus Verilog, the OpenROAD
 flow scripts, the sky130A kit under `$PDK_ROOT` and `signoff`, as this project's machines have) and

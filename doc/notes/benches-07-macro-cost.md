@@ -96,3 +96,9 @@ The first CI of the drawn slice (2026-12-25, four jobs) was stopped after 37 min
 macro runs had taken 36.5 min of CPU each and none had finished, which put the whole run near
 140 minutes against CI's 120. The sign-off now runs at five jobs, so the macro bench's five corners
 run together; five runs hold 21 of the machine's 23 GiB.
+
+The next CI (2026-12-25, commit e2c001a, five jobs, both configurations) took 77.3 minutes of wall
+time and 344.0 core-minutes: the macro runs took 38.2 to 50.3 minutes each and the access runs 8.8
+to 10.1, from the run folders' file times, and the slice's configuration about 6 minutes. Its
+changes (the amplifier's input row, the smaller precharge) were for power, not for cost. The row
+stays open.

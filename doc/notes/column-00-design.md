@@ -55,6 +55,8 @@ method are in column-04. The first figures, at a common mode of VDD - 0.1 V with
 - Precharge restore at ss_1v62_m20, BL from 0 V and BLB at VVDD, 35 fF each plus the write
   driver and sense amplifier: PCH_N 50% to BL within 20 mV of VVDD in 0.62 ns; pair within 5 mV
   in 0.59 ns (target 1.5 ns).
+- The precharge was later cut to 0.64 um pfets and a 0.42 um equaliser, because its enable's
+  load was read power and the cycle leaves about 6 ns for the restore (periphery-11).
 
 ## Not done
 - The precharge, write driver and dout_latch have no bench of their own; they run in the

@@ -47,3 +47,5 @@ both amplifiers' nfets reached the rest of VSS only through the substrate.
 In CI's clone (2026-12-25), `make lvs JOBS=5` gave SIGNOFF PASS for the slice: zero DRC errors,
 LVS matched, 239.1 fF of extracted wiring, 0 bit errors of 64 at all five corners, and the planted
 fault slice_vgnd_via_missing caught by LVS (98 nets in the layout against 97).
+With the amplifier's redrawn input row (layout-sense-amp-energy), CI (2026-12-25, commit e2c001a)
+gave SIGNOFF PASS again with 234.7 fF of extracted wiring.

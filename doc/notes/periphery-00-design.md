@@ -55,7 +55,7 @@ Domains and modes).
 
 Gates are at minimum size on nfet_01v8_lvt and pfet_01v8 unless the netlist gives a load. The
 wordline drivers are 3.0/1.5 um (about 30 fF of access gates and wire), WLEN 4/2, WEN 6/3 and
-PCH_N 10/5 um (16 columns and their wire). SAE comes from a complex gate with 40 um pull-ups, which
+PCH_N 3/1.5 um (16 columns and their wire; 10/5 until the precharge was cut to 0.64 um, periphery-11). SAE comes from a complex gate with 40 um pull-ups, which
 charges the 16 sense amplifiers (about 100 fF measured at the pre-fire bias, sf) and 15 fF of wire
 directly. The wordline clamps are nfet_01v8 1.0 um on the always-on WLCLAMP.
 
