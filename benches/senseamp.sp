@@ -40,100 +40,115 @@ XPIN PIN VSS VSS VDD VDD PINB sky130_fd_sc_hd__buf_2
 CPIN PINB VSS 10f
 
 .control
-save v(dout) v(sae) v(sp) v(sn) v(vvdd)
-tran 50p 118n
+* run the sample, then the same ramp with the PDK's mismatch switched off
+foreach pass 1 2
+  set label = sample
+  if $pass = 2
+    set label = nominal
+    alterparam MC_MM_SWITCH=0
+    reset
+  end
 
-* sentinels: a failed meas keeps the old value
-let vsup = 99
-let dlo0 = 99
-let dhi = 99
-let dlo1 = 99
-let t_up = -1
-let t_upx = -1
-let t_dn = -1
-let t_dnx = -1
-let s_up = -1
-let s_upx = -1
-let s_dn = -1
-let s_dnx = -1
-let vp1 = 99
-let vn1 = 99
-let vp2 = 99
-let vn2 = 99
-let vp3 = 99
-let vn3 = 99
-let vp4 = 99
-let vn4 = 99
+  * reset drops the save list, so each pass repeats it
+  save v(dout) v(sae) v(sp) v(sn) v(vvdd)
+  tran 50p 118n
 
-* DOUT low before the rise, high at the peak, low at the end
-meas tran vsup find v(vvdd) at=3n
-let vh = vsup / 2
-meas tran dlo0 find v(dout) at=3.9n
-meas tran dhi  find v(dout) at=59.9n
-meas tran dlo1 find v(dout) at=117.9n
+  * sentinels: a failed meas keeps the old value
+  let vsup = 99
+  let dlo0 = 99
+  let dhi = 99
+  let dlo1 = 99
+  let t_up = -1
+  let t_upx = -1
+  let t_dn = -1
+  let t_dnx = -1
+  let s_up = -1
+  let s_upx = -1
+  let s_dn = -1
+  let s_dnx = -1
+  let vp1 = 99
+  let vn1 = 99
+  let vp2 = 99
+  let vn2 = 99
+  let vp3 = 99
+  let vn3 = 99
+  let vp4 = 99
+  let vn4 = 99
 
-* first and last DOUT crossing each way
-meas tran t_up  when v(dout)=$&vh rise=1    from=3.9n to=59.9n
-meas tran t_upx when v(dout)=$&vh cross=LAST from=3.9n to=59.9n
-meas tran t_dn  when v(dout)=$&vh fall=1    from=59.9n to=117.9n
-meas tran t_dnx when v(dout)=$&vh cross=LAST from=59.9n to=117.9n
-let ok = 1
-if vsup > 10 or vsup < 1
-  echo "senseamp: ERROR supply not measured"
-  let ok = 0
-end
-if dlo0 > vh or dhi < vh or dhi > 10 or dlo1 > vh
-  echo "senseamp: ERROR DOUT levels wrong or unmeasured (before, peak, end):" $&dlo0 $&dhi $&dlo1
-  let ok = 0
-end
-if t_up < 0 or t_upx < 0 or t_dn < 0 or t_dnx < 0
-  echo "senseamp: ERROR no decision flip found in one direction"
-  let ok = 0
-end
-if ok = 0
-  quit 1
-end
+  * DOUT low before the rise, high at the peak, low at the end
+  meas tran vsup find v(vvdd) at=3n
+  let vh = vsup / 2
+  meas tran dlo0 find v(dout) at=3.9n
+  meas tran dhi  find v(dout) at=59.9n
+  meas tran dlo1 find v(dout) at=117.9n
 
-* the SAE edge that made each decision: the last one before the crossing
-meas tran s_up  when v(sae)=$&vh rise=LAST from=3.9n  to=$&t_up
-meas tran s_upx when v(sae)=$&vh rise=LAST from=3.9n  to=$&t_upx
-meas tran s_dn  when v(sae)=$&vh rise=LAST from=59.9n to=$&t_dn
-meas tran s_dnx when v(sae)=$&vh rise=LAST from=59.9n to=$&t_dnx
-if s_up < 0 or s_upx < 0 or s_dn < 0 or s_dnx < 0
-  echo "senseamp: ERROR deciding SAE edge not found"
-  quit 1
-end
-if t_up - s_up > 2e-9 or t_upx - s_upx > 2e-9 or t_dn - s_dn > 2e-9 or t_dnx - s_dnx > 2e-9
-  echo "senseamp: ERROR deciding SAE edge not found within one period of DOUT"
-  quit 1
-end
+  * first and last DOUT crossing each way
+  meas tran t_up  when v(dout)=$&vh rise=1    from=3.9n to=59.9n
+  meas tran t_upx when v(dout)=$&vh cross=LAST from=3.9n to=59.9n
+  meas tran t_dn  when v(dout)=$&vh fall=1    from=59.9n to=117.9n
+  meas tran t_dnx when v(dout)=$&vh cross=LAST from=59.9n to=117.9n
+  let ok = 1
+  if vsup > 10 or vsup < 1
+    echo "senseamp: ERROR supply not measured"
+    let ok = 0
+  end
+  if dlo0 > vh or dhi < vh or dhi > 10 or dlo1 > vh
+    echo "senseamp: ERROR DOUT levels wrong or unmeasured (before, peak, end):" $&dlo0 $&dhi $&dlo1
+    let ok = 0
+  end
+  if t_up < 0 or t_upx < 0 or t_dn < 0 or t_dnx < 0
+    echo "senseamp: ERROR no decision flip found in one direction"
+    let ok = 0
+  end
+  if ok = 0
+    quit 1
+  end
 
-* input difference at the sources at those edges
-meas tran vp1 find v(sp) at=$&s_up
-meas tran vn1 find v(sn) at=$&s_up
-meas tran vp2 find v(sp) at=$&s_upx
-meas tran vn2 find v(sn) at=$&s_upx
-meas tran vp3 find v(sp) at=$&s_dn
-meas tran vn3 find v(sn) at=$&s_dn
-meas tran vp4 find v(sp) at=$&s_dnx
-meas tran vn4 find v(sn) at=$&s_dnx
-if vp1 > 10 or vn1 > 10 or vp2 > 10 or vn2 > 10 or vp3 > 10 or vn3 > 10 or vp4 > 10 or vn4 > 10
-  echo "senseamp: ERROR input difference not measured"
-  quit 1
-end
-let vd_up_mv = 1000 * ((vp1 - vn1) + (vp2 - vn2)) / 2
-let vd_dn_mv = 1000 * ((vp3 - vn3) + (vp4 - vn4)) / 2
-let band_up_mv = 1000 * abs((vp2 - vn2) - (vp1 - vn1))
-let band_dn_mv = 1000 * abs((vp4 - vn4) - (vp3 - vn3))
-echo "senseamp: flip at $&vd_up_mv mV rising, $&vd_dn_mv mV falling"
-echo "senseamp: chatter band $&band_up_mv mV rising, $&band_dn_mv mV falling"
+  * the SAE edge that made each decision: the last one before the crossing
+  meas tran s_up  when v(sae)=$&vh rise=LAST from=3.9n  to=$&t_up
+  meas tran s_upx when v(sae)=$&vh rise=LAST from=3.9n  to=$&t_upx
+  meas tran s_dn  when v(sae)=$&vh rise=LAST from=59.9n to=$&t_dn
+  meas tran s_dnx when v(sae)=$&vh rise=LAST from=59.9n to=$&t_dnx
+  if s_up < 0 or s_upx < 0 or s_dn < 0 or s_dnx < 0
+    echo "senseamp: ERROR deciding SAE edge not found"
+    quit 1
+  end
+  if t_up - s_up > 2e-9 or t_upx - s_upx > 2e-9 or t_dn - s_dn > 2e-9 or t_dnx - s_dnx > 2e-9
+    echo "senseamp: ERROR deciding SAE edge not found within one period of DOUT"
+    quit 1
+  end
 
-* a decision that chatters over more than 6 mV is no offset
-if band_up_mv > 6 or band_dn_mv > 6
-  echo "senseamp: ERROR decision chatters over more than 6 mV"
-  quit 1
+  * input difference at the sources at those edges
+  meas tran vp1 find v(sp) at=$&s_up
+  meas tran vn1 find v(sn) at=$&s_up
+  meas tran vp2 find v(sp) at=$&s_upx
+  meas tran vn2 find v(sn) at=$&s_upx
+  meas tran vp3 find v(sp) at=$&s_dn
+  meas tran vn3 find v(sn) at=$&s_dn
+  meas tran vp4 find v(sp) at=$&s_dnx
+  meas tran vn4 find v(sn) at=$&s_dnx
+  if vp1 > 10 or vn1 > 10 or vp2 > 10 or vn2 > 10 or vp3 > 10 or vn3 > 10 or vp4 > 10 or vn4 > 10
+    echo "senseamp: ERROR input difference not measured"
+    quit 1
+  end
+  let vd_up_mv = 1000 * ((vp1 - vn1) + (vp2 - vn2)) / 2
+  let vd_dn_mv = 1000 * ((vp3 - vn3) + (vp4 - vn4)) / 2
+  let band_up_mv = 1000 * abs((vp2 - vn2) - (vp1 - vn1))
+  let band_dn_mv = 1000 * abs((vp4 - vn4) - (vp3 - vn3))
+  echo "senseamp, $label: flip at $&vd_up_mv mV rising, $&vd_dn_mv mV falling"
+  echo "senseamp, $label: chatter band $&band_up_mv mV rising, $&band_dn_mv mV falling"
+
+  * a decision that chatters over more than 6 mV is no offset
+  if band_up_mv > 6 or band_dn_mv > 6
+    echo "senseamp: ERROR decision chatters over more than 6 mV"
+    quit 1
+  end
+  let offset = (vd_up_mv + vd_dn_mv) / 2
+  if $pass = 1
+    echo "offset_mv = $&offset"
+  else
+    echo "offset_nominal_mv = $&offset"
+  end
 end
-let offset_mv = (vd_up_mv + vd_dn_mv) / 2
-echo "offset_mv = $&offset_mv"
 .endc
 .end
