@@ -1,13 +1,23 @@
 * StrongARM sense amplifier
 .subckt sense_amp INP INN SAE OUT OUTB VVDD VSS
 
-* tail (clocked); 1/0.15 keeps the input pair near saturation at the high read common mode
-XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* input pair: sets the offset; drawn as a common-centroid (ABBA) quad with dummies
-XM1 DP INP S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XM2 DN INN S VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=1.68 pd=25.16 ps=12.56
-* cross-coupled nfets, stacked on the input pair: the second offset source (see header)
-XM3 XA XB DP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail
+XMT S SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.15 keeps the input pair near saturation at the high read common mode
+
+* input quad, A B B A on one diffusion
+XM1L DP INP S VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=0.84 as=0.84 pd=6.28 ps=6.28 sa=1.515 sb=4.415 $ sa, sb: gate to the diffusion's ends as drawn (layout-sense-amp)
+XM2L DN INN S VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=0.84 as=0.84 pd=6.28 ps=6.28 sa=2.095 sb=3.835
+XM2R DN INN S VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=0.84 as=0.84 pd=6.28 ps=6.28 sa=3.835 sb=2.095
+XM1R DP INP S VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=0.84 as=0.84 pd=6.28 ps=6.28 sa=4.415 sb=1.515
+
+* quad dummies, gates and far sides on VSS
+XD1 DP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=0.84 as=0.84 pd=6.28 ps=6.28 sa=0.935 sb=4.995 $ one gate edge on DP each, as XD3 and XD4 put on DN
+XD2 DP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=0.84 as=0.84 pd=6.28 ps=6.28 sa=4.995 sb=0.935
+XD3 DN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=0.84 as=0.84 pd=6.28 ps=6.28 sa=2.675 sb=3.255
+XD4 DN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=0.84 as=0.84 pd=6.28 ps=6.28 sa=3.255 sb=2.675
+
+* cross-coupled nfets
+XM3 XA XB DP VSS sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stacked on the input pair: the second offset source (column-03)
 XM4 XB XA DN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cross-coupled pfets

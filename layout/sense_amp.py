@@ -1,5 +1,5 @@
 # Sense amplifier layout
-from draw import Sheet, POLY, NPC, NSDM, PSDM, NWELL, LI, MET1, MET2, IMPLANT
+from draw import Sheet, DIFF, LICON, POLY, POLY_END, NPC, NSDM, PSDM, NWELL, LI, MET1, MET2, IMPLANT
 
 WIDTH = 6.5
 XC = WIDTH / 2
@@ -12,8 +12,8 @@ TRACK_VVDD = 6.2
 SUPPLY_BAR = (WIDTH - TRACK_VVDD - 0.13, TRACK_VVDD + 0.13)
 TRACK_OUTB = 1.2
 TRACK_OUT = 5.3
-TRACK_DP = XC - 0.865  # in the pair's DP | DN gap
-TRACK_DN = XC + 0.865  # in the pair's DN | DP gap
+TRACK_DP = XC - 0.865  # mirrored about XC
+TRACK_DN = XC + 0.865
 TRACK_XA = XC - 0.35
 TRACK_XB = XC + 0.35
 TRACK_MID = XC        # SAE below the tail, S above it
@@ -33,6 +33,22 @@ TAIL = N_CROSS + 6 + 1.25          # XMT, w 1
 PAIR = TAIL + 1 + 0.65             # XM1 XM2 and dummies, w 6
 STAP = PAIR + 6 + 1.35             # substrate tap under the top VSS rail
 HEIGHT = STAP + 0.41 + 0.14
+
+# input quad: ten gates of l 0.3 on one diffusion, 0.135 um short of each cell edge so that a
+# neighbour's copy stays 0.27 um away
+PAIR_PITCH = 0.58
+PAIR_HALF = XC - 0.135
+PAIR_NAMES = ["XDV1", "XD1", "XM1L", "XM2L", "XD3", "XD4", "XM2R", "XM1R", "XD2", "XDV2"]
+PAIR_GATES = len(PAIR_NAMES)
+
+
+def pair_stress():
+    """Each pair gate's name with its SA and SB (gate edge to each end of the diffusion, um)."""
+    rows = []
+    for i, name in enumerate(PAIR_NAMES):
+        x = (i - (PAIR_GATES - 1) / 2) * PAIR_PITCH
+        rows.append((name, round(PAIR_HALF + x - 0.15, 3), round(PAIR_HALF - x - 0.15, 3)))
+    return rows
 
 
 def islands(sheet, kind, y, w, l, specs):
@@ -244,12 +260,23 @@ def sense_amp(layout):
     hwire(s, MET1, tr[0] - 0.115, TRACK_MID + 0.13, top_t + 0.3)
     s.via(TRACK_MID, top_t + 0.3)
 
-    # input pair A B B A between dummies on VSS; the B fingers share S, and every drain
-    # region faces a drain of the other side:
-    # VSS [d] VSS | S [INP] DP | DN [INN] S [INN] DN | DP [INP] S | VSS [d] VSS
-    ig, ir = islands(s, "n", PAIR, 6, 0.3, [(1, None), (1, None), (2, None), (1, None), (1, None)])
+    # input quad on one diffusion across the cell, with dummies on VSS outside each A finger
+    # and between the B fingers, so that DP and DN each hold two regions, two dummy gate edges
+    # and a VSS region beyond each dummy:
+    # VSS [d] VSS [d] DP [INP] S [INN] DN [d] VSS [d] DN [INN] S [INP] DP [d] VSS [d] VSS
     top_i = PAIR + 6
-    src, dp, dn = (ir[2], ir[5], ir[8]), (ir[3], ir[7]), (ir[4], ir[6])
+    ig = [XC + (i - (PAIR_GATES - 1) / 2) * PAIR_PITCH for i in range(PAIR_GATES)]
+    ir = [ig[0] - 0.29] + [x + PAIR_PITCH / 2 for x in ig[:-1]] + [ig[-1] + 0.29]
+    s.box(DIFF, XC - PAIR_HALF, PAIR, XC + PAIR_HALF, top_i)
+    s.box(NSDM, XC - PAIR_HALF - IMPLANT, PAIR - IMPLANT, XC + PAIR_HALF + IMPLANT, top_i + IMPLANT)
+    for x in ig:
+        s.box(POLY, x - 0.15, PAIR - POLY_END, x + 0.15, top_i)
+    for x in ir[1:-1]:
+        s.contact_column(x, PAIR, 6)
+    for name, sa, sb in pair_stress():
+        print(f"sense_amp: {name} sa {sa:.3f} sb {sb:.3f} um")
+
+    src, dp, dn = (ir[3], ir[7]), (ir[2], ir[8]), (ir[4], ir[6])
     dp_level, s_level, dn_level = PAIR + 0.35, PAIR + 0.85, PAIR + 1.35
     for x in src:
         s.mcon(x, s_level)
@@ -268,37 +295,52 @@ def sense_amp(layout):
     for track in (TRACK_DP, TRACK_DN):
         vwire(s, MET2, track, high - 0.16, dn_level + 0.16)
 
-    # gate pads above the pair; INN bar at the pads, INP bar above
-    gate_level, inp_level = top_i + 0.3, top_i + 0.9
+    # gate pads above the pair, INN bar over the centre dummies' pads, INP bar above it
+    gate_level, inn_level, inp_level = top_i + 0.3, top_i + 0.7, top_i + 1.09
     for x in ig:
         s.box(POLY, x - 0.15, top_i, x + 0.15, gate_level)
         s.poly_contact(x, gate_level)
-    s.box(NPC, ig[0] - 0.185, gate_level - 0.185, ig[5] + 0.185, gate_level + 0.185)
-    for x in ig[1:5]:
+    s.box(NPC, ig[0] - 0.185, gate_level - 0.185, ig[-1] + 0.185, gate_level + 0.185)
+    a_gates, b_gates = (ig[2], ig[7]), (ig[3], ig[6])
+    for x in a_gates + b_gates:
         s.mcon(x, gate_level)
-    hwire(s, MET1, PIN_INN - 0.13, ig[3] + 0.145, gate_level, 0.29)
-    s.via(PIN_INN, gate_level)
-    for x in (ig[1], ig[4]):
-        vwire(s, MET1, x, gate_level, inp_level)
-    hwire(s, MET1, ig[1] - 0.115, ig[4] + 0.115, inp_level)
-    s.via(PIN_INP, inp_level)
+    for x in b_gates:
+        vwire(s, MET1, x, gate_level, inn_level, 0.29)
+    hwire(s, MET1, b_gates[0] - 0.145, b_gates[1] + 0.145, inn_level)
+    s.via(PIN_INN, inn_level, along_x=True)
+    for x in a_gates:
+        vwire(s, MET1, x, gate_level, inp_level, 0.29)
+    hwire(s, MET1, a_gates[0] - 0.145, a_gates[1] + 0.145, inp_level)
+    s.via(PIN_INP, inp_level, along_x=True)
 
-    # dummies: gate and both sides joined in li over the gate, up to the head VSS rail in met1
-    for outer, inner in ((ir[0], ir[1]), (ir[10], ir[9])):
-        for x in (outer, inner):
-            s.box(LI, x - 0.085, top_i - 0.2, x + 0.085, gate_level + 0.085)
-        s.box(LI, min(outer, inner) - 0.085, gate_level - 0.085, max(outer, inner) + 0.085, gate_level + 0.085)
-        s.mcon(outer, gate_level)
-        vwire(s, MET1, outer, gate_level, STAP + 0.2)
+    # dummies: gates and VSS regions joined in li over the gates. The VSS regions beyond the
+    # drains' dummies hold full li columns, so that DP and DN each face VSS across a dummy gate;
+    # a single contact there left DP 0.3 fF heavier than DN. The ends take one contact.
+    for x in (ir[0], ir[-1]):
+        s.square(LICON, x, top_i - 0.25, 0.17)
+    for gates, regions in ((ig[:2], ir[:2]), (ig[4:6], ir[5:6]), (ig[-2:], ir[-2:])):
+        for x in regions:
+            s.box(LI, x - 0.085, top_i - 0.415, x + 0.085, gate_level)
+        left, right = min(gates + regions), max(gates + regions)
+        s.box(LI, left - 0.085, gate_level - 0.165, right + 0.085, gate_level + 0.165)
+
+    # end dummies up to the head VSS rail in met1, centre dummies on met2
+    for x in (ir[0], ir[-1]):
+        s.mcon(x, gate_level)
+        vwire(s, MET1, x, gate_level, STAP + 0.2)
+    vss_head_level = STAP + 0.205
+    s.mcon(XC, gate_level)
+    s.via(XC, gate_level, along_x=True)
+    vwire(s, MET2, XC, gate_level - 0.13, vss_head_level + 0.13, 0.14)
+    s.via(XC, vss_head_level, along_x=True)
 
     # substrate tap and VSS rail at the head, VSS track between the rails
-    vss_head_level = STAP + 0.205
     rail(s, "p", STAP, STAP + 0.41, TRACK_VSS)
     vwire(s, MET2, TRACK_VSS, vss_foot - 0.16, vss_head_level + 0.16)
 
     # input pins to the top edge
-    vwire(s, MET2, PIN_INP, inp_level - 0.16, HEIGHT, 0.2)
-    vwire(s, MET2, PIN_INN, gate_level - 0.16, HEIGHT, 0.2)
+    vwire(s, MET2, PIN_INP, inp_level - 0.13, HEIGHT, 0.2)
+    vwire(s, MET2, PIN_INN, inn_level - 0.13, HEIGHT, 0.2)
     pins["INP"] = (MET2, PIN_INP, HEIGHT - 0.1)
     pins["INN"] = (MET2, PIN_INN, HEIGHT - 0.1)
     return s, pins
