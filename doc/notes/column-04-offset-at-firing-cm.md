@@ -116,5 +116,5 @@ So sense_offset_sigma fails at every corner under the slip, with a figure from e
 +-20 mV the 12.7 mV steps quantize the slip's offsets coarsely (every run between 28.6 and 36.7 mV
 reads 32.7 mV), which moves a 18 mV sigma by about 1 %.
 
-The fault's patch pins the comment lines around the input pair in cells/sense_amp.sp, so they keep
-their first-cut wording ("see header" now points to this note and column-00).
+The patch was later rebased onto the input quad drawn as four instances, and the bench gained a
+nominal pass (column-06).

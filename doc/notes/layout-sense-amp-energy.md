@@ -58,3 +58,9 @@ nfets XM3 and XM4 could share their source regions with the pair, which would ta
 three island ends (5.46 um2) to one shared region and one end (3.42 um2) each, but a single-finger
 XM3 and XM4 can share with a contiguous A B B A quad only on one side each, which breaks the row's
 mirror symmetry. That arrangement was not drawn.
+
+The input quad was later drawn on one diffusion to remove the stress offset between its halves
+(column-06). That cut takes S to 3.65 um2 and DP and DN to 5.34 um2 each, but adds a dummy gate
+edge beside every drain region. Its active power on the extracted slice is 1.4927 mW at
+tt_1v80_27, against 1.4751 mW for the island layout in the same run on a scratch copy
+(2026-12-25).

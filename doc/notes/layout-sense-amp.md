@@ -21,7 +21,7 @@ Rows from the foot to the head (y is the bottom edge of the row's diffusion):
 | well tap, VVDD rail | 11.85 | | |
 | cross nfets, w 6 | 12.91 | XM3, XM4 | DP [XB] XA, XB [XA] DN |
 | tail, w 1 | 20.16 | XMT | S [SAE] VSS |
-| input pair, w 6 | 21.81 | dummy, XM1, XM2 XM2, XM1, dummy | VSS [d] VSS, S [INP] DP, DN [INN] S [INN] DN, DP [INP] S, VSS [d] VSS |
+| input quad, w 6 | 21.81 | XDV1 XD1 XM1L XM2L XD3 XD4 XM2R XM1R XD2 XDV2 | VSS [d] VSS [d] DP [INP] S [INN] DN [d] VSS [d] DN [INN] S [INP] DP [d] VSS [d] VSS |
 | substrate tap, VSS rail | 29.16 | | |
 
 The logic rows share their six gates in vertical poly from the nfets to the pfets. One well covers
@@ -52,26 +52,61 @@ xc + 0.6, and OUT and OUTB swap sides (x = 1.2 and 5.3).
 
 ## Matching
 
-The input pair is four 6 um fingers of l 0.3 in the order A B B A (A is XM1 on INP, B is XM2 on
-INN) on three islands: S [A] DP | DN [B] S [B] DN | DP [A] S. The two B fingers share their source
-region, and every drain region is the end of an island that faces a drain of the other side across
-a 0.27 um gap. DP and DN therefore get the same junction (two 0.29 um ends each, 3.48 um2 from the
-pair and 1.74 um2 from XM3 or XM4, 5.46 um2 and 40 um in all). The row is mirrored about xc.
+The input pair is four fingers of 6/0.3 in the order A B B A (A is XM1L and XM1R on INP, B is XM2L
+and XM2R on INN) on one diffusion 6.23 um long, 0.135 um short of each cell edge, so that a copy
+abutted beside it stays 0.27 um away. Ten gates sit on it at a 0.58 um pitch, a contact column
+between every two. Outside each A finger is a dummy with DP on its inner side and VSS on its outer
+side (XD1, XD2), and between the B fingers are two dummies with a VSS region between them (XD3,
+XD4), so that DP and DN each hold two 0.28 um regions, one dummy gate edge per region and a VSS
+region beyond each dummy. A last dummy at each end (XDV1, XDV2) carries the diffusion on to the
+ends. Every dummy gate is on VSS.
 
-The dummies are islands of their own, VSS [d] VSS, with gate and both sides joined in li over the
-gate and taken to the head VSS rail in met1. A column would otherwise stand 0.12 um from its own
-gate pad's li. The LVS drops the dummies, and they load no node of the amplifier. The earlier cut had the dummies on S, sharing the outer islands with the sources, which
-put 18.6 um2 of junction and 3.6 um2 of dummy gate on S. S now holds 5.45 um2 (two 1.74 um2 ends,
-the shared 1.68 um2 middle and the tail's 0.29 um2) and no gate. The reasons and the energy figures
-are in the note on the amplifier's energy per decision.
+The PDK's length-of-diffusion stress makes a finger's current depend on its distance to each end
+of the diffusion, SA and SB (gate edge to diffusion end). The schematic carries them for every
+finger and every dummy that loads a net. The script prints them as it draws.
 
-The pair's bars lie at its foot, in the order DP (y = PAIR + 0.35), S (+ 0.85), DN (+ 1.35), so that
-each drain bar lies 0.5 um from the S bar. The DP and DN bars have one length (2.59 um) and width.
-The DP and DN tracks (x = xc -+ 0.865) sit in the pair's DP | DN and DN | DP gaps and run the same
-length (16.8 um) from the precharge row to the top of the DN bar, so that each track crosses the
-other side's bar and the S bar once. The S track runs on under the DN bar for the same reason. The
-supply bars of the pfet rows and the tail span the full width, so that both tracks cross the same
-bars.
+| Gate | Role | SA (um) | SB (um) |
+|---|---|---|---|
+| XDV1 | dummy, wholly on VSS | 0.355 | 5.575 |
+| XD1 | dummy, drain on DP | 0.935 | 4.995 |
+| XM1L | A, gate on INP | 1.515 | 4.415 |
+| XM2L | B, gate on INN | 2.095 | 3.835 |
+| XD3 | dummy, drain on DN | 2.675 | 3.255 |
+| XD4 | dummy, drain on DN | 3.255 | 2.675 |
+| XM2R | B, gate on INN | 3.835 | 2.095 |
+| XM1R | A, gate on INP | 4.415 | 1.515 |
+| XD2 | dummy, drain on DP | 4.995 | 0.935 |
+| XDV2 | dummy, wholly on VSS | 5.575 | 0.355 |
+
+The A fingers sit nearer the ends than the B fingers, which no order of a single row can avoid. One
+nfet_01v8 6/0.3 at Vgs = Vds = 0.9 V, tt, on the PDK's models (scratch DC run) carries 176.7 uA
+with an A finger's SA and SB and 178.1 uA with a B finger's, 1.14 mV of gate voltage at its gm. In
+the previous cut, with each A finger on its own island (SA = SB = 0.29) and the B fingers sharing
+one (0.29 and 0.87), the same device carried 136.6 and 150.0 uA, 12.3 mV. The 6.23 um of diffusion
+is as long as the cell's width allows. The remaining systematic offset and its figures are in
+column-06.
+
+DP and DN get the same junction: 3.36 um2 from the row (half of each region to either device on
+it), 5.34 um2 and 39.96 um in all with XM3 or XM4 and XM9 or XM10. S holds the two shared A-B
+regions and the tail's source, 3.65 um2 and 27.7 um. The LVS keeps XD1 to XD4, because their drain
+is not on VSS, and merges each pair. It drops XDV1 and XDV2, which lie wholly on VSS and load no
+net, so the schematic leaves them out.
+
+Every VSS region beside a drain's dummy holds a full li column, so that each DP and DN column
+faces a VSS column across a dummy gate. The end regions take one contact at their top. Earlier
+cuts of this row left DP with 0.28 to 0.48 fF more wiring than DN (column-07).
+
+The pair's bars lie at its foot, in the order DP (y = PAIR + 0.35), S (+ 0.85), DN (+ 1.35), so
+that each drain bar lies 0.5 um from the S bar. The DP and DN bars have one length (3.77 um) and
+width. The DP and DN tracks (x = xc -+ 0.865) run the same length (16.8 um) from the precharge
+row to the top of the DN bar, so that each track crosses the other side's bar and the S bar once.
+The S track runs on under the DN bar for the same reason. The supply bars of the pfet rows and the
+tail span the full width, so that both tracks cross the same bars.
+
+Above the row, the gate pads sit in one line under one npc bar. The B pads rise on 0.29 um met1
+stubs to the INN bar (y = top + 0.7), which passes over the centre dummies' pad, and the A pads
+rise to the INP bar (top + 1.09). The end dummies' li joins their gates and VSS regions and rises
+in met1 to the head rail, and the centre dummies' li rises on a met2 stub at xc to the same rail.
 
 XM3/XM4 are one 6 um finger each, mirrored about xc (DP [XB] XA | XB [XA] DN). Each gate is strapped
 in li to the other side's drain, XM3's above the row and XM4's below it. The DP and DN tracks pass
@@ -79,67 +114,55 @@ over their own source regions, which join them on short mirrored bars, and XA an
 at its foot (y = N_CROSS + 0.45) to shorten their tracks. A common-centroid quad of 3 um fingers
 would take four islands and 4.4 um of width, and was not drawn.
 
-Extracted wiring (Magic, capacitance only, sum of every coupling on the node, block alone):
+Extracted wiring, block alone (Magic with the commands of signoff's extraction, capacitance only,
+sum of every coupling on the node, scratch runs on the previous cut and on this one):
 
-| Node | Wiring (fF) | Node | Wiring (fF) |
-|---|---|---|---|
-| DP | 5.35 | DN | 5.29 |
-| XA | 4.95 | XB | 4.94 |
-| YA | 0.88 | YB | 0.88 |
-| INP | 1.58 | INN | 1.18 |
-| OUT | 2.64 | OUTB | 2.45 |
-| S | 3.82 | SAE | 4.83 |
+| Node | Previous cut (fF) | This cut (fF) | Node | Previous cut (fF) | This cut (fF) |
+|---|---|---|---|---|---|
+| DP | 5.35 | 5.62 | DN | 5.29 | 5.62 |
+| XA | 4.95 | 4.95 | XB | 4.94 | 4.94 |
+| INP | 1.58 | 1.98 | INN | 1.18 | 1.70 |
+| OUT | 2.64 | 2.64 | OUTB | 2.45 | 2.45 |
+| S | 3.82 | 3.12 | SAE | 4.83 | 4.83 |
 
-INP is heavier than INN because the INP bar joins the outer fingers over the INN bar and both pins sit
-left of xc. The bitline (about 30 fF) swamps the difference. DP couples more to VSS (the track at
-x = 0.3) and DN more to VVDD (the track at x = 6.2), and the two nearly cancel. In the drawn slice,
-port A's DN carries 0.39 fF more than its DP (5.97 against 5.58 fF), because port B's bitlines and
-VGND pass over the DN half of port A's amplifier on met3. Port B's amplifier, which has no met3 over
-it, gives 5.55 and 5.47 fF.
-
-A cut before this one placed the dummies on islands of their own, tied to VSS, with the pair as two
-islands DP S DN | DN S DP. The extraction then gave DP 5.48 fF and DN 5.03 fF, because the outer DP
-drains faced the VSS dummies while the inner DN drains faced each other. To size that error, the
-offset deck of sample 1 was rerun with the PDK's spinit (offset -12.5 mV as in the sign-off run).
-Adding 0.53 fF to DP moved the offset to -8.75 mV, and adding 0.12 fF to XB moved it to -15.0 mV.
-The bench resolves 2.5 mV, so a few tenths of a femtofarad between the sides are worth millivolts,
-and every drain region now faces a drain of the other side.
+INP and INN grew by the stubs up to their bars, which now sit above the pads. The bitline
+(about 30 fF) swamps the difference between them. In the drawn slice
+(`signoff run signoff/slice.toml --only drc,lvs,pex`, final layout) port B's amplifier gives DP
+5.83 and DN 5.81 fF. Port A's gives DP 5.86 and DN 6.31 fF, because port B's bitlines and VGND pass
+over the DN half of port A's amplifier on met3. The previous cut gave 5.58 and 5.97 fF there, so
+that imbalance is the slice's and is unchanged.
 
 ## Estimated loads in the bench
 
-The wire loads CXA, CXB, CDP and CDN (0.5 fF each) are no longer in `cells/sense_amp.sp`, because
-LVS refuses ideal capacitors. The offset testbench puts them on the same nodes (XSA.XA, XSA.XB,
-XSA.DP, XSA.DN). The mismatch run
-`signoff sim signoff/dpram.toml senseamp --corner tt_1v80_27 --samples 30 -j 2` gave a sigma of
-7.30 mV, the same as before the move. With the drawn junctions in the schematic (DP and DN 5.46 um2)
-the same run gives 6.83 mV, and 6.07 mV at ss_1v62_m20. The extraction above shows about 5.3 fF of
-wiring on each of those nodes, ten times the estimate, so the estimate should be revisited.
+The wire loads CXA, CXB, CDP and CDN (0.5 fF each) are not in `cells/sense_amp.sp`, because LVS
+refuses ideal capacitors. The offset testbench puts them on the same nodes (XSA.XA, XSA.XB,
+XSA.DP, XSA.DN). The extraction above shows about 5 to 6 fF of wiring on each of those nodes, ten
+times the estimate, so the estimate should be revisited. The offset figures on this cut are in
+column-06.
 
 ## What DRC and LVS taught
 
 - A poly contact must keep 0.235 um from p+ diffusion (licon.9 with psdm.5a), more than the
   0.19 um from n+ diffusion. Gate pads next to a pfet row sit 0.35 um from the diffusion.
 - Two npc squares 0.18 um apart diagonally (the tail's SAE pad and XM3's gate pad) fail npc.2
-  (0.27 um). The tail sits 1.25 um above XM3 for that reason. The pair's six pads share one npc bar.
+  (0.27 um). The tail sits 1.25 um above XM3 for that reason. The quad's ten pads share one npc bar.
 - A met1 bar narrower than the mcon and via pads on it leaves a 0.01 um notch between two pads
   placed side by side (met1.2). Bars that carry both are drawn 0.32 um wide.
+- A 0.23 um met1 stub rising from a 0.29 um mcon pad to a bar 0.14 um above the pad leaves a notch
+  that fails met1.2 in both decks. The quad's gate stubs are drawn 0.29 um wide.
 - A met2 via pad beside a 0.23 um track fails met2 spacing at 0.7 um pitch. The XA, XB, SAE and S
   tracks are 0.14 um wide.
 - Two n implant boxes 0.02 um apart fail nsdm spacing, so each row draws one implant box over all
   its islands.
-- The LVS dropped the dummies when gate, source and drain were all VSS, and kept them (12 nfets
-  against 11) when the gate was on VSS and the diffusion on S. A dummy is therefore either wholly
-  on S or wholly on VSS, and this cut puts it on VSS.
+- The LVS drops a dummy whose gate, source and drain are all on VSS, and keeps one whose gate is on
+  VSS and whose diffusion is on another net (12 nfets against 11 in an earlier cut with the dummies
+  on S). XD1 to XD4 have a drain on DP or DN, so the schematic carries them with their junctions.
 
 ## Checks run
 
-In a scratch project (a top cell that places the block and labels every pin from `pins`, and the
-schematic `cells/sense_amp.sp` under the top cell's name):
-
-    signoff run signoff/t.toml --only drc,lvs,pex
-
-DRC gave zero errors in the KLayout deck and in Magic, LVS matched, and the extraction ran. A second
-top cell with the block at y = 30.71 um and its copy mirrored about xc at y = 0 (1 um between them)
-gave zero DRC errors in both decks. Both were rerun on the present cut with the same results, and
-`signoff run -j 5 signoff/slice.toml` on the slice that holds it ended SIGNOFF PASS. Abutment with a
-neighbouring column was not checked.
+On this cut, in the slice (`make layout`, then `signoff run signoff/slice.toml --only drc,lvs,pex`):
+zero DRC errors in the KLayout deck and in Magic, LVS matched (190 devices and 47 ports), and the
+extraction ran. The slice holds port B's copy mirrored about xc, 2.2 um below port A's.
+`signoff run -j 3 signoff/slice.toml` on the slice ended SIGNOFF PASS (figures in column-06). The earlier cuts were also checked alone in a scratch project (a
+top cell that places the block and labels every pin, and a second one with a mirrored copy 1 um
+below it), which was not rerun on this cut. Abutment with a neighbouring column was not checked.
