@@ -118,8 +118,11 @@ when the leakage is small (a .nodeset of VVDD and VGND near their settled values
 which was not tried.
 
 ## The passives crossings
-The cells use no resistor or capacitor of the kit, and the estimated wire loads are plain
-capacitors that do not follow the kit's rc corners. Where a bench was also run at ss_1v62_m20 or
-ff_1v98_70 (wake, retention, the sense amplifier's sigma), x5 and x6 repeat its figures to the
-last digit. They test nothing until the slice is drawn and its
-extracted wires follow the corners. This stays in signoff/pending as `crossings_rc`.
+x5 and x6 pair the slow and fast transistors with the other end of the kit's resistor and
+capacitor corners. In this design they change nothing, and their figures are those of ss_1v62_m20
+and ff_1v98_70. The cells use no resistor or capacitor of the kit, the periphery's wire loads are
+plain capacitors, and the slice's wiring is extracted once, as capacitance only, whatever the
+corner. Where a bench ran at x5 or x6 and at the matching sign-off corner (wake, retention, the
+sense amplifier's sigma), the two repeat each other to the last digit printed. They would become
+a test only if the extraction followed the kit's rc corners, which it does not, so no figure is
+owed there. They stay in `make crossings` because x5 is also a cold corner of the retention bench.
