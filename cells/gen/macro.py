@@ -14,9 +14,21 @@ PINS = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB"]
         + ["READY_A", "READY_B", "ASLEEP", "VDD", "VSS"])
 
 
-# wiring of one wordline and one SAE inside one drawn slice, from its extracted netlist (fF)
-WL_IN_SLICE = 1.45
+# wiring of one wordline a port and one SAE inside one drawn slice, from its extracted netlist (fF)
+WL_IN_SLICE = {"A": 1.45, "B": 1.58}
 SAE_IN_SLICE = 5.55
+
+# wiring of each port's bitlines (true, complement) inside one drawn slice, from its extracted
+# netlist (fF); port B's pair runs on over port A's amplifier
+BL_IN_SLICE = {"A": (18.58, 20.50), "B": (22.11, 26.26)}
+
+
+def excess_wiring(p):
+    """Wiring by which port p's heavier bitline and its wordline exceed the lighter port's (fF)."""
+    bitline = max(BL_IN_SLICE[p]) - min(max(pair) for pair in BL_IN_SLICE.values())
+    wordline = N * (WL_IN_SLICE[p] - min(WL_IN_SLICE.values()))
+    return bitline + wordline
+
 
 def periphery(n, hdr_n0, hdr_n1):
     """The header, VVDD's decoupling and the two grids, as in the macro."""
@@ -43,6 +55,10 @@ def port(n, p, columns, din, wlclamp, ready, iso, lumped_replica=False):
     L.append(f"XDEC{p} AL{p}0 AL{p}1 AL{p}2 AL{p}3 PDEN{p} WLEN{p} {wlclamp} {wls} RWL{p} "
              f"VVDD VDD VSS decoder")
     L.append(f"XTIM{p} RWL{p} TSENSE{p} TDONE{p} VVDD VDD VSS timer")
+    if excess_wiring(p) > 0:
+        L.append(f"CTIM{p} TSENSE{p} VSS {excess_wiring(p):.2f}f $ copy of the wiring by which this port's heavier "
+                 "bitline and its wordline exceed the other port's, as a dummy run: a fF here buys about the split "
+                 "that a fF on the bitline costs (periphery-12)")
 
     n.comment(f"replica row of port {p}")
     for c in range(0 if lumped_replica else N):
@@ -51,8 +67,8 @@ def port(n, p, columns, din, wlclamp, ready, iso, lumped_replica=False):
                      f"ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one cell's access gate, as on a real row")
     if lumped_replica:
         kit_load(n, "n", f"RWL{p}", "VSS", 2 * N, 0.42, "32 access gates, 0.42/0.15 each, as on a real row")
-    n.cap(f"RWL{p}", round(10 + N * WL_IN_SLICE, 2),
-          f"replica wordline wire, as a real one: 10 fF between the slices, {N} x {WL_IN_SLICE} fF in them")
+    n.cap(f"RWL{p}", round(10 + N * WL_IN_SLICE[p], 2),
+          f"replica wordline wire, as a real one: 10 fF between the slices, {N} x {WL_IN_SLICE[p]} fF in them")
     for r in range(N):
         n.cap(f"WL{p}{r}", 10, "wordline wire between the drawn slices: 16 x ~3.5 um of metal1 at 0.2 fF/um")
     n.cap(f"SAE{p}", 15, "SAE wire between the drawn slices and the turn, 0.2 fF/um")
@@ -129,7 +145,8 @@ def build_column():
         n.comment(f"port {p}: the other fifteen columns' gates on the shared lines")
         for r in range(N):
             kit_load(n, "n", f"WL{p}{r}", "VSS", 2 * OTHERS, 0.42, "30 access gates, 0.42/0.15 each")
-            n.cap(f"WL{p}{r}", round(OTHERS * WL_IN_SLICE, 2), f"their wordline wiring, {OTHERS} x {WL_IN_SLICE} fF")
+            n.cap(f"WL{p}{r}", round(OTHERS * WL_IN_SLICE[p], 2),
+                  f"their wordline wiring, {OTHERS} x {WL_IN_SLICE[p]} fF")
         kit_load(n, "n", f"SAE{p}", "VSS", OTHERS, 1, "15 sense amplifier tails, 1/0.15")
         n.cap(f"SAE{p}", round(OTHERS * SAE_IN_SLICE, 2), f"their SAE wiring, {OTHERS} x {SAE_IN_SLICE} fF")
         kit_load(n, "p", f"SAE{p}", "VVDD", 2 * OTHERS, 1, "their latch resets, 1/0.15")
