@@ -62,9 +62,11 @@ directly. The wordline clamps are nfet_01v8 1.0 um on the always-on WLCLAMP.
 ## Macro level
 The macro has 16 dpram_slice columns, mirrored in pairs so that a port's outer bitline faces the same
 port's line of the next column (DR3, 2.2 fF each, estimated). Each port has a port_ctrl, a decoder,
-a replica row load (the gates of 32 access devices and 10 fF), a timer, and per bit a precharge,
+a replica row load (the gates of 32 access devices, 10 fF and its own port's wordline wiring from
+the extracted slice), a timer, and per bit a precharge,
 a write_driver, a dout_latch and an always-on sky130_fd_sc_hd__lpflow_inputiso0p_1 on DOUT (0 while
-isolated). READY_A and READY_B go from the sequencer to the port controls as well as to the pins.
+isolated). Port B's timer node TSENSEB carries a copy of the wiring by which its heavier bitline and
+its wordline exceed port A's (periphery-12). READY_A and READY_B go from the sequencer to the port controls as well as to the pins.
 The header and about 8.5 pF of nfet_01v8 gate decap feed VVDD, on which the whole periphery runs,
 and the sixteen columns share VGND. The sequencer is the synthesised netlist. The macro is not a
 listed cell: decks include cells/dpram_macro.sp together with build/seq/dpram_seq.sp, which the
