@@ -16,11 +16,11 @@ PINS = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB"]
 
 # wiring of one wordline a port and one SAE inside one drawn slice, from its extracted netlist (fF)
 WL_IN_SLICE = {"A": 1.45, "B": 1.58}
-SAE_IN_SLICE = 5.55
+SAE_IN_SLICE = {"A": 5.22, "B": 5.17}
 
 # wiring of each port's bitlines (true, complement) inside one drawn slice, from its extracted
 # netlist (fF); port B's pair runs on over port A's amplifier
-BL_IN_SLICE = {"A": (18.58, 20.50), "B": (22.11, 26.26)}
+BL_IN_SLICE = {"A": (18.97, 20.99), "B": (22.53, 26.78)}
 
 
 def excess_wiring(p):
@@ -148,12 +148,12 @@ def build_column():
             n.cap(f"WL{p}{r}", round(OTHERS * WL_IN_SLICE[p], 2),
                   f"their wordline wiring, {OTHERS} x {WL_IN_SLICE[p]} fF")
         kit_load(n, "n", f"SAE{p}", "VSS", OTHERS, 1, "15 sense amplifier tails, 1/0.15")
-        n.cap(f"SAE{p}", round(OTHERS * SAE_IN_SLICE, 2), f"their SAE wiring, {OTHERS} x {SAE_IN_SLICE} fF")
+        n.cap(f"SAE{p}", round(OTHERS * SAE_IN_SLICE[p], 2), f"their SAE wiring, {OTHERS} x {SAE_IN_SLICE[p]} fF")
         kit_load(n, "p", f"SAE{p}", "VVDD", 2 * OTHERS, 1, "their latch resets, 1/0.15")
         kit_load(n, "p", f"SAE{p}", "VVDD", 3 * OTHERS, 0.84, "their input resets and equalisers, 0.84/0.15")
         kit_load(n, "n", f"WEN{p}", "VSS", 2 * OTHERS, 2, "15 write drivers' enables, 2/0.15")
-        kit_load(n, "p", f"PCHN{p}", "VVDD", 2 * OTHERS, 2, "15 precharge pairs, 2/0.15")
-        kit_load(n, "p", f"PCHN{p}", "VVDD", OTHERS, 1, "15 equalisers, 1/0.15")
+        kit_load(n, "p", f"PCHN{p}", "VVDD", 2 * OTHERS, 0.64, "15 precharge pairs, 0.64/0.15")
+        kit_load(n, "p", f"PCHN{p}", "VVDD", OTHERS, 0.42, "15 equalisers, 0.42/0.15")
 
     n.comment("the column")
     L.append(column_instance(0))
