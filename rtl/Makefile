@@ -12,7 +12,7 @@ KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
 KIT_V     := $(KIT)/verilog
 PYTHON    ?= python3
 PORTS     := CLKA CLKB SLEEP RST_N HDR_N0 HDR_N1 FOOT_EN ISO_A ISO_B WLCLAMP_A WLCLAMP_B \
-             READY_A READY_B ASLEEP VDD VSS
+             READY_A READY_B ASLEEP CLKA_PORT CLKB_PORT VDD VSS
 
 .PHONY: all netlist seqbench seqflow test clean
 all: netlist

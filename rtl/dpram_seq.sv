@@ -14,12 +14,17 @@ module dpram_seq #(
   output logic       WLCLAMP_B,
   output logic       READY_A,
   output logic       READY_B,
-  output logic       ASLEEP
+  output logic       ASLEEP,
+  output logic       CLKA_PORT,   // port A's clock, held high while port A is isolated
+  output logic       CLKB_PORT    // port B's clock, held high while port B is isolated
 );
+  // gated clocks (seq-06)
+  logic rst_clk, state_clk, sync_clk;
+
   // reset synchroniser, CLKA domain
   // D is RST_N itself (1 whenever the flop is not held reset), which saves a tie cell.
   logic rst_q1, rst_a_n;
-  always_ff @(posedge CLKA or negedge RST_N)
+  always_ff @(posedge rst_clk or negedge RST_N)
     if (!RST_N) {rst_a_n, rst_q1} <= 2'b00;
     else        {rst_a_n, rst_q1} <= {rst_q1, RST_N};
 
@@ -37,7 +42,7 @@ module dpram_seq #(
       localparam int CW = $clog2(WAKE_CYCLES);
       logic [CW-1:0] cnt;  // edges counted in WAKE
       assign wake_done = (cnt == CW'(WAKE_CYCLES - 1));
-      always_ff @(posedge CLKA or negedge rst_a_n)
+      always_ff @(posedge state_clk or negedge rst_a_n)
         if (!rst_a_n)                 cnt <= '0;
         else if (bok && hold_a)       cnt <= cnt + 1'b1;  // in WAKE
         else                          cnt <= '0;
@@ -54,7 +59,7 @@ module dpram_seq #(
   assign wake_a_d = bok || (off && !SLEEP);                             // cleared at e1
   assign off_d    = hold_a && !wake_a && (!off || SLEEP);               // set at e2, cleared at w0
 
-  always_ff @(posedge CLKA or negedge rst_a_n)
+  always_ff @(posedge state_clk or negedge rst_a_n)
     if (!rst_a_n) begin
       // retention state (OFF)
       rdy_a <= 1'b0; hold_a <= 1'b1; off <= 1'b1; wake_a <= 1'b0; bok <= 1'b0;
@@ -63,13 +68,21 @@ module dpram_seq #(
     end
 
   // CLKB synchroniser
-  // Clear it while the wake flag is low, so that a 1 left by a sleep with CLKB stopped cannot
-  // release port B at w0.
+  // Clear it while the wake flag is low. Its clock stops once port B is released, so only the
+  // clear takes the release back at e1.
   logic sync_clr_n, sync_q1, rel_b;
   assign sync_clr_n = wake_a && RST_N;
-  always_ff @(posedge CLKB or negedge sync_clr_n)
+  always_ff @(posedge sync_clk or negedge sync_clr_n)
     if (!sync_clr_n) {rel_b, sync_q1} <= 2'b00;
     else             {rel_b, sync_q1} <= {sync_q1, wake_a};
+
+  // clock enables
+  // Each gate holds its clock high while its enable is off. The enables change just after a rising
+  // edge of their own clock, except the wake flag into the CLKB gate and RST_N (seq-06).
+  logic rst_clk_off, state_clk_off, sync_clk_off;
+  assign rst_clk_off   = !RST_N || rst_a_n;
+  assign state_clk_off = !rst_a_n || (off && SLEEP) || (rdy_a && !SLEEP);
+  assign sync_clk_off  = !(wake_a || sync_q1) || rel_b;
 
   // outputs
   // Header stage 0 and the footer follow SLEEP's fall without a clock edge while the header is
@@ -103,5 +116,22 @@ module dpram_seq #(
   assign READY_A   = rdy_a;
   assign READY_B   = rdy_b;
   assign ASLEEP    = off;
+`endif
+
+  // clock gates, always on
+  // The clock takes pin B, whose pfet sits between the enable's and the output. On pin A, next to
+  // VDD, it pumped charge from VDD through its overlap while the gate was held (seq-07).
+`ifdef DPRAM_SEQ_KIT_DRIVERS
+  sky130_fd_sc_hd__or2_1 cg_rst   (.A(rst_clk_off),   .B(CLKA), .X(rst_clk));
+  sky130_fd_sc_hd__or2_1 cg_state (.A(state_clk_off), .B(CLKA), .X(state_clk));
+  sky130_fd_sc_hd__or2_1 cg_sync  (.A(sync_clk_off),  .B(CLKB), .X(sync_clk));
+  sky130_fd_sc_hd__or2_4 cg_porta (.A(hold_a), .B(CLKA), .X(CLKA_PORT));  // port_ctrl A and its wire
+  sky130_fd_sc_hd__or2_4 cg_portb (.A(hold_b), .B(CLKB), .X(CLKB_PORT));  // port_ctrl B and its wire
+`else
+  assign rst_clk   = CLKA | rst_clk_off;
+  assign state_clk = CLKA | state_clk_off;
+  assign sync_clk  = CLKB | sync_clk_off;
+  assign CLKA_PORT = CLKA | hold_a;
+  assign CLKB_PORT = CLKB | hold_b;
 `endif
 endmodule

@@ -31,12 +31,13 @@ def periphery(n, hdr_n0, hdr_n1):
     n.cap("VVDD", 200, "VVDD grid: ~2 mm of power strap over the periphery at 0.1 fF/um")
 
 
-def port(n, p, columns, din, wlclamp, ready, iso, lumped_replica=False):
+def port(n, p, columns, din, wlclamp, ready, iso, lumped_replica=False, clock=None):
     """One port's control, decoder, timer, replica row, wire loads and column periphery."""
     L = n.lines
     n.comment(f"port {p}")
     ds = " ".join(f"D{p}{i}" for i in range(N))
-    L.append(f"XPC{p} CLK{p} CS{p} WE{p} ADDR{p}0 ADDR{p}1 ADDR{p}2 ADDR{p}3 {' '.join(din)} {ready} {iso} "
+    clock = clock or f"CLK{p}"
+    L.append(f"XPC{p} {clock} CS{p} WE{p} ADDR{p}0 ADDR{p}1 ADDR{p}2 ADDR{p}3 {' '.join(din)} {ready} {iso} "
              f"TDONE{p} TSENSE{p} RWL{p} AL{p}0 AL{p}1 AL{p}2 AL{p}3 PDEN{p} WLEN{p} WEN{p} PCHN{p} SAE{p} "
              f"{ds} VVDD VDD VSS port_ctrl")
     wls = " ".join(f"WL{p}{r}" for r in range(N))
@@ -78,12 +79,13 @@ def build():
     L = n.lines
     n.comment("power-mode sequencer, always on")
     L.append("XSEQ CLKA CLKB SLEEP RST_N HDR_N0 HDR_N1 FOOT_EN ISO_A ISO_B WLCLAMP_A WLCLAMP_B "
-             "READY_A READY_B ASLEEP VDD VSS dpram_seq")
+             "READY_A READY_B ASLEEP CLKA_PORT CLKB_PORT VDD VSS dpram_seq")
     periphery(n, "HDR_N0", "HDR_N1")
     n.cap("VGND", 100, "VGND grid: the array's ground straps, ~1 mm at 0.1 fF/um")
 
     for p in "AB":
-        port(n, p, range(N), [f"DIN{p}{i}" for i in range(N)], f"WLCLAMP_{p}", f"READY_{p}", f"ISO_{p}")
+        port(n, p, range(N), [f"DIN{p}{i}" for i in range(N)], f"WLCLAMP_{p}", f"READY_{p}", f"ISO_{p}",
+             clock=f"CLK{p}_PORT")
 
     n.comment("array, mirrored column pairs")
     for c in range(N):
@@ -94,6 +96,9 @@ def build():
         a, b = (f"BLB{c}", f"BLB{c + 1}") if c % 2 == 0 else (f"BLA{c}", f"BLA{c + 1}")
         L.append(f"CX{c} {a} {b} 2.2f $ same port's lines face: ~45 um of metal2 at ~0.05 fF/um")
 
+    n.comment("gated port clocks")
+    for p in "AB":
+        n.cap(f"CLK{p}_PORT", 10, "from the sequencer's gate to port_ctrl, ~50 um at 0.2 fF/um")
     return n
 
 

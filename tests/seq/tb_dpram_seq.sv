@@ -3,6 +3,9 @@
 `ifndef WAKE_CYCLES
 `define WAKE_CYCLES 1
 `endif
+`ifndef SEQ_GUARD
+`define SEQ_GUARD 0.2
+`endif
 module tb_dpram_seq;
   localparam real TA = 10.0;      // CLKA period, 100 MHz
   localparam real TCQ = 0.3;      // SoC flop clock-to-Q: SLEEP changes this long after a CLKA edge
@@ -11,7 +14,7 @@ module tb_dpram_seq;
 
   logic CLKA, CLKB, SLEEP, RST_N;
   logic [1:0] HDR_N;
-  logic FOOT_EN, ISO_A, ISO_B, WLCLAMP_A, WLCLAMP_B, READY_A, READY_B, ASLEEP;
+  logic FOOT_EN, ISO_A, ISO_B, WLCLAMP_A, WLCLAMP_B, READY_A, READY_B, ASLEEP, CLKA_PORT, CLKB_PORT;
 
 `ifdef GATES
   dpram_seq dut (.*);
@@ -23,7 +26,7 @@ module tb_dpram_seq;
   logic m_FOOT_EN, m_ISO_A, m_WLCLAMP_A, m_READY_A, m_ASLEEP;
   logic m_isob_e, m_isob_l, m_rdyb_e, m_rdyb_l, m_in_wake;
   real  m_t_w0;
-  dpram_seq_ref #(.WAKE_CYCLES(`WAKE_CYCLES)) ref_m (
+  dpram_seq_ref #(.WAKE_CYCLES(`WAKE_CYCLES), .GUARD(`SEQ_GUARD)) ref_m (
     .CLKA, .CLKB, .SLEEP, .RST_N, .HDR_N(m_HDR_N), .FOOT_EN(m_FOOT_EN), .ISO_A(m_ISO_A),
     .WLCLAMP_A(m_WLCLAMP_A), .READY_A(m_READY_A), .ASLEEP(m_ASLEEP),
     .iso_b_early(m_isob_e), .iso_b_late(m_isob_l), .ready_b_early(m_rdyb_e),
@@ -54,11 +57,14 @@ module tb_dpram_seq;
   task automatic stop_clkb();
     clkb_gen++; CLKB = 0;
   endtask
+  task automatic stop_clkb_high();
+    clkb_gen++; CLKB = 1;
+  endtask
 
   // checking
   int  checks = 0, failures = 0, nmsg = 0;
   bit  check_on = 0;
-  logic [10:0] unknown_seen = '0;  // outputs (bits as in `o` below) ever seen X or Z
+  logic [12:0] unknown_seen = '0;  // outputs (bits as in `o` below) ever seen X or Z
   real last_ev = 0;
   always @(CLKA or CLKB or SLEEP or RST_N) last_ev = $realtime;
 
@@ -69,10 +75,10 @@ module tb_dpram_seq;
   endtask
 
   task automatic check_now();
-    logic [10:0] o;
+    logic [12:0] o;
     checks++;
-    o = {HDR_N, FOOT_EN, ISO_A, ISO_B, WLCLAMP_A, WLCLAMP_B, READY_A, READY_B, ASLEEP};
-    for (int i = 0; i < 11; i++) if (o[i] !== 1'b0 && o[i] !== 1'b1) unknown_seen[i] = 1;
+    o = {HDR_N, FOOT_EN, ISO_A, ISO_B, WLCLAMP_A, WLCLAMP_B, READY_A, READY_B, ASLEEP, CLKA_PORT, CLKB_PORT};
+    for (int i = 0; i < 13; i++) if (o[i] !== 1'b0 && o[i] !== 1'b1) unknown_seen[i] = 1;
     if (HDR_N[1] !== m_HDR_N[1])     fail($sformatf("HDR_N[1]=%b model %b", HDR_N[1], m_HDR_N[1]));
     if (HDR_N[0] !== m_HDR_N[0])     fail($sformatf("HDR_N[0]=%b model %b", HDR_N[0], m_HDR_N[0]));
     if (FOOT_EN !== m_FOOT_EN)       fail($sformatf("FOOT_EN=%b model %b", FOOT_EN, m_FOOT_EN));
@@ -92,10 +98,41 @@ module tb_dpram_seq;
     if (READY_B === 1'b1 && !(ISO_B === 1'b0 && WLCLAMP_B === 1'b0 && HDR_N === 2'b00 && FOOT_EN === 1'b1))
       fail("READY_B high while port B is isolated, clamped or the header is not fully on");
     if (ASLEEP !== HDR_N[1]) fail("ASLEEP differs from header stage 1 off");
+    if (CLKA_PORT !== (CLKA | ISO_A)) fail($sformatf("CLKA_PORT=%b with CLKA %b ISO_A %b", CLKA_PORT, CLKA, ISO_A));
+    if (CLKB_PORT !== (CLKB | ISO_B)) fail($sformatf("CLKB_PORT=%b with CLKB %b ISO_B %b", CLKB_PORT, CLKB, ISO_B));
     if (RST_N === 1'b0 && !(HDR_N === 2'b11 && FOOT_EN === 1'b0 && ISO_A === 1'b1 && ISO_B === 1'b1 &&
         WLCLAMP_A === 1'b1 && WLCLAMP_B === 1'b1 && READY_A === 1'b0 && READY_B === 1'b0 && ASLEEP === 1'b1))
       fail($sformatf("RST_N low but not in the retention state: HDR_N %b FOOT_EN %b ISO %b%b WLCLAMP %b%b READY %b%b ASLEEP %b", HDR_N, FOOT_EN, ISO_A, ISO_B, WLCLAMP_A, WLCLAMP_B, READY_A, READY_B, ASLEEP));
   endtask
+
+  // retention watch
+  // In retention (the model in OFF with RST_N low, or with SLEEP high once the reset is released)
+  // no watched net may change, whatever the clocks do. seq_watch.svh is written by the runner: the
+  // flops' clock nets and the port clocks, and in the gate netlist every net but the inputs.
+  bit  watch_on = 0;
+  int  watch_changes = 0, watch_edges_a = 0, watch_edges_b = 0;
+  real t_unsettled = 0;
+  always @(SLEEP or RST_N or ref_m.mode or ref_m.released) t_unsettled = $realtime;
+  // poll off the stimulus grid, as the strobes do
+  initial begin #0.013; forever begin
+    #0.05;
+    watch_on = check_on && ref_m.mode == ref_m.OFF && $realtime - t_unsettled >= SETTLE &&
+               (RST_N === 1'b0 || (RST_N === 1'b1 && SLEEP === 1'b1 && ref_m.released));
+  end end
+  // A change in the same time step as SLEEP, RST_N or the model is the exit itself, not a fault:
+  // look again once that step is over.
+  task automatic watch_change(string net);
+    real t;
+    t = $realtime;
+    if (!watch_on) return;
+    #0.001;
+    if (t - t_unsettled < SETTLE) return;
+    watch_changes++;
+    fail($sformatf("%s changed in retention", net));
+  endtask
+  always @(posedge CLKA) if (watch_on) watch_edges_a++;
+  always @(posedge CLKB) if (watch_on) watch_edges_b++;
+`include "seq_watch.svh"
 
   // Strobes every 0.25 ns, offset by 13 ps from the stimulus grid so that none falls in the
   // time step of an input change.
@@ -138,7 +175,8 @@ module tb_dpram_seq;
 
   // stimulus helpers
   task automatic edges(int n); repeat (n) @(posedge CLKA); endtask
-  task automatic set_sleep(logic v); @(posedge CLKA); #(TCQ); SLEEP = v; endtask
+  // SLEEP changes `at` ns after a CLKA edge, while CLKA is high.
+  task automatic set_sleep(logic v, real at = TCQ); @(posedge CLKA); #(at); SLEEP = v; endtask
   // Reset pulse starting `at` ns after the next CLKA edge, `len` ns long, SLEEP = s meanwhile.
   // RST_N never rises on a CLKA edge (a recovery violation, whose outcome no model can predict).
   task automatic reset_pulse(real at, real len, logic s);
@@ -157,6 +195,7 @@ module tb_dpram_seq;
   integer seed = 20240611;
   real phases[7] = '{0.0, 0.3, -0.3, 0.6, -0.6, 1.0, -1.0};
   real per_b[4]  = '{10.0, 7.3, 13.1, 25.0};
+  real sleep_at[6] = '{0.3, 0.8, 1.5, 2.5, 3.5, 4.3};   // ns after a CLKA edge, inside the high phase
 
   initial begin
     SLEEP = 1'bx; RST_N = 1'bx; CLKB = 0;
@@ -218,11 +257,44 @@ module tb_dpram_seq;
     end
     show("reset in every state done");
 
-    // 6. seeded random run: SLEEP, CLKB period and phase, CLKB stops, rare resets
+    // 6. SLEEP rising and falling at points across CLKA's high phase, CLKB running
+    start_clkb(10.0, 2.7);
+    foreach (sleep_at[i]) begin
+      set_sleep(1, sleep_at[i]); edges(4);
+      set_sleep(0, sleep_at[(i + 2) % $size(sleep_at)]); edges(3 + `WAKE_CYCLES); #(3 * b_per);
+      set_sleep(1, sleep_at[i]); set_sleep(0, sleep_at[(i + 3) % $size(sleep_at)]); edges(6);
+    end
+    show("SLEEP phases done");
+
+    // 7. CLKB stopped low or high during entry and in retention, restarted in retention or
+    //    during the wake
+    foreach (phases[p]) begin
+      start_clkb(10.0 + p, 1.3 + p * 0.7); edges(2);
+      set_sleep(1); edges(1 + p % 3);
+      if (p % 2) stop_clkb_high(); else stop_clkb();
+      edges(4);
+      start_clkb(9.0 + p, 0.4 + p * 1.1); edges(3);
+      if (p % 3 == 0) begin stop_clkb(); edges(2); start_clkb(10.0, 3.3); edges(2); end
+      set_sleep(0); edges(1); #(1.0 + p);
+      if (p % 2) begin stop_clkb_high(); #(15.0 + 3.0 * p); start_clkb(11.0, 0.5); end
+      edges(4 + `WAKE_CYCLES); #(3 * b_per);
+    end
+    show("CLKB stops across sleep done");
+
+    // 8. RST_N held low with both clocks running, SLEEP high and low
+    start_clkb(10.0, 4.1);
+    for (int s = 0; s < 2; s++) begin
+      edges(2); @(posedge CLKA); #3.3 RST_N = 0; SLEEP = s; edges(8);
+      #1.7 RST_N = 1; edges(6); wake_up();
+    end
+    show("long resets done");
+
+    // 9. seeded random run: SLEEP at random points of the high phase, CLKB period and phase, CLKB
+    //    stops, rare resets
     for (int i = 0; i < 400; i++) begin
       int r;
       r = $unsigned($random(seed)) % 100;
-      if (r < 20)      set_sleep(~SLEEP);
+      if (r < 20)      set_sleep(~SLEEP, 0.3 + ($unsigned($random(seed)) % 40) / 10.0);
       else if (r < 25) start_clkb(6.0 + ($unsigned($random(seed)) % 200) / 10.0, ($unsigned($random(seed)) % 100) / 10.0);
       else if (r < 27) stop_clkb();
       else if (r < 29) reset_pulse(($unsigned($random(seed)) % 90) / 10.0 + 0.5, 2.05 + ($unsigned($random(seed)) % 200) / 10.0, $random(seed));
@@ -232,10 +304,12 @@ module tb_dpram_seq;
     start_clkb(10.0, 1.0); wake_up(); edges(3);
 
     check_on = 0;
+    $display("seqbench: retention watch: nets %0d, CLKA edges %0d, CLKB edges %0d, changes %0d",
+             WATCH_NETS, watch_edges_a, watch_edges_b, watch_changes);
     $display("seqbench: checks %0d failures %0d unknown_outputs %0d", checks, failures,
              $countones(unknown_seen));
     $finish;
   end
 
-  initial begin #200_000; $display("seqbench: TIMEOUT"); $fatal(1, "bench did not finish"); end
+  initial begin #400_000; $display("seqbench: TIMEOUT"); $fatal(1, "bench did not finish"); end
 endmodule
