@@ -259,3 +259,67 @@ def test_deck_stops_where_its_stimulus_ends(bench, cycles):
     stop = re.search(r"^tran\s+\S+\s+(\d+(?:\.\d+)?)n\b", deck, re.M)
     assert stop, "no tran line"
     assert float(stop.group(1)) == pytest.approx(PERIOD * (cycles + 1))
+
+
+# retention bench
+
+def _level(edges, t):
+    """A clock's level at t (ns) from its rising edges, each high for half a period."""
+    return any(e <= t < e + PERIOD / 2 for e in edges)
+
+
+def test_retention_windows_see_the_clocks_they_name():
+    clka, clkb, t_wake = gen_stimulus.retention_edges()
+    g = gen_stimulus
+
+    # reset released by CLKA edges before the stopped window, with no edge in it
+    assert g.RET_RST_RELEASE < clka[0]
+    assert len([t for t in clka if t < g.RET_STOPPED[0]]) == g.RET_RELEASE_EDGES >= 2
+    assert not [t for t in clka + clkb if g.RET_STOPPED[0] - PERIOD < t < g.RET_STOPPED[1]]
+
+    # running window: whole periods of both clocks, SLEEP still high
+    lo, hi = g.RET_RUNNING
+    span = hi - lo
+    assert span > 0 and span % PERIOD == pytest.approx(0.0)
+    for edges in (clka, clkb):
+        inside = [t for t in edges if lo <= t < hi]
+        assert len(inside) == round(span / PERIOD)
+        assert _level(edges, lo) == _level(edges, hi)
+    assert hi < t_wake
+
+    # SLEEP falls while CLKA is high, after an edge that clocks nothing
+    assert g.RET_WAKE_EDGE in clka
+    assert t_wake == pytest.approx(g.RET_WAKE_EDGE + stimulus.LAUNCH)
+    assert _level(clka, t_wake)
+
+    # two CLKB edges after w0 release port B before the clocks stop; the idle window follows
+    w0 = g.RET_WAKE_EDGE + PERIOD
+    assert len([t for t in clkb if w0 < t]) >= 2 and len([t for t in clka if w0 < t]) >= 2
+    assert max(clka + clkb) + PERIOD / 2 <= g.RET_CLOCKS_STOP < g.RET_IDLE[0] < g.RET_IDLE[1]
+
+
+def test_retention_stimulus_and_deck_agree():
+    stim = open(os.path.join(ROOT, "benches", "retention_stim.sp")).read()
+    deck = open(os.path.join(ROOT, "benches", "retention.sp")).read()
+    g = gen_stimulus
+
+    # windows in s, in the order stopped, running, idle
+    ends = {}
+    for what in ("from", "to"):
+        m = re.search(rf"^compose win_{what} values (.+)$", stim, re.M)
+        assert m, f"no win_{what}"
+        ends[what] = [float(v) for v in m.group(1).split()]
+    windows = list(zip(ends["from"], ends["to"]))
+    assert windows == [pytest.approx((a * 1e-9, b * 1e-9)) for a, b in
+                       (g.RET_STOPPED, g.RET_RUNNING, g.RET_IDLE)]
+
+    # the deck runs past the last window and names the three figures in that order
+    stop = re.search(r"^tran\s+\S+\s+(\d+(?:\.\d+)?)n\b", deck, re.M)
+    assert stop and float(stop.group(1)) >= g.RET_IDLE[1]
+    assert re.search(r"set names = \( i_ret_stopped_na i_ret_na i_idle_na \)", deck)
+
+    # SLEEP starts high and falls once; RST_N starts low and rises once
+    sleep = re.search(r"^VSLEEP SLEEP_SRC 0 PWL\(\n\+ (.*?)\)", stim, re.M | re.S).group(1).split()
+    assert sleep[:2] == ["0.0000n", "{vdd}"] and sleep[-1] == "0" and sleep.count("0") == 1
+    rst = re.search(r"^VRST_N RST_N_SRC 0 PWL\(\n\+ (.*?)\)", stim, re.M | re.S).group(1).split()
+    assert rst[:2] == ["0.0000n", "0"] and rst[-1] == "{vdd}"
