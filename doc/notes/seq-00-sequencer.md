@@ -14,6 +14,7 @@ What it is, how it is built and checked, and what was run. Sources: `rtl/dpram_s
 | w0 + WAKE_CYCLES CLKA edges (default 1) | WLCLAMP_A = ISO_A = 0, READY_A = 1 |
 | second CLKB edge after the flag (at least one CLKB cycle after w0) | WLCLAMP_B = ISO_B = 0, READY_B = 1 |
 | RST_N low (asynchronous) | retention state whatever SLEEP is; released through two CLKA flops; left only by the ordinary wake |
+| retention, RST_N high or low | every clock gate held: no flop and neither port control sees a clock (seq-06) |
 
 Choices made where the table is silent:
 - Once e0 has sampled SLEEP=1 the entry runs to e2 whatever SLEEP does. A SLEEP that falls during
@@ -69,7 +70,10 @@ dfflibmap (dfrtp for an asynchronous reset, dfstp for an asynchronous set), then
 and the cells and nets get short enumerated names. The output drivers are kit cells instantiated in
 the RTL under `DPRAM_SEQ_KIT_DRIVERS`, and without the define (RTL simulation) the outputs are
 wires. The drivers are buf_8 on HDR_N1 and FOOT_EN, buf_4 on HDR_N0, ISO_A/B and WLCLAMP_A/B, buf_2
-on READY_A/B and ASLEEP. 32 cells: 9 flops (7 dfrtp_1, 2 dfstp_1), 13 gates, 10 buffers; no tap,
+on READY_A/B and ASLEEP. The five clock gates (seq-06) are kit cells instantiated in the RTL too,
+named cg_* so that the flow leaves them free (seq-09): or2_1 for the reset synchroniser, the state
+flops and the CLKB synchroniser, or2_4 for CLKA_PORT and CLKB_PORT. 41 cells: 9 flops (7 dfrtp_1,
+2 dfstp_1), 5 clock gates, 17 gates, 10 buffers; no tap,
 fill or decap cells. The SPICE writer (`rtl/yosys2spice.py`) calls each cell with the kit's pin
 order (VPWR = VPB = VDD, VGND = VNB = VSS) and reads the kit's SPICE only for those orders, never
 including it. The subcircuit's ports are given in order with `--ports` and must be exactly the
@@ -106,7 +110,7 @@ the flow fails or a figure is missing:
 
 The corners are the kit's nearest Liberty corners on the safe side of the specification's range,
 ss at 1.60 V and -40 C and ff at 1.95 V and -40 C. The core is small and square (25% utilisation)
-to leave room for the tap cells and the power grid around 32 cells. `flow/seq/keep.tcl` sets
+to leave room for the tap cells and the power grid around 41 cells. `flow/seq/keep.tcl` sets
 dont_touch on the output drivers (u_*), which are sized for the macro's loads, so that the routed
 design keeps the drivers that the SPICE netlist simulates. The floorplan step sources it before it
 removes buffers.
@@ -122,7 +126,8 @@ clamp gates a port and the port logic.
 
 ## What was run
 - `make -C rtl seqbench`: RTL (WAKE_CYCLES 1 and 3) and the gate netlist on the kit's functional
-  Verilog models (100 ps flop delay); about 50,000-54,000 compared strobes a run; failures = 0,
+  Verilog models (100 ps flop delay); before the clock gates about 50,000-54,000 compared strobes a
+  run (with them 61,595-65,980 and the retention watch, seq-06); failures = 0,
   unknown_outputs = 0. Scenarios: power-up reset with SLEEP unknown and clocks stopped; sleep entry
   and exit with CLKB at periods 10, 7.3, 13.1 and 25 ns stepped 0, ±0.3, ±0.6, ±1 ns against CLKA;
   a one-edge SLEEP pulse and SLEEP during wake; CLKB stopped before entry (the synchroniser holding
@@ -144,6 +149,9 @@ clamp gates a port and the port logic.
   hold_slack_ns = 0.144 (worst over both corners, recovery and removal included),
   route_violations = 0. The flow adds a clock tree (6 clkbuf_8, 1 clkbuf_1) and 2 dlygate4sd3_1 for
   hold; these 9 cells are not in the SPICE netlist (CLKA and CLKB drive the flops directly there).
+  With the clock gates (2026-12-25): setup_slack_ns = 0.776, hold_slack_ns = 0.141,
+  route_violations = 0, and the flow's tree and hold cells are not in the SPICE netlist either
+  (seq-06).
   The SDC's loads (1.5 pF on HDR_N1, 0.15 pF on HDR_N0, 0.5 pF on FOOT_EN, 0.05 pF on the clamps and
   ISO, 0.02 pF elsewhere) are estimates of the macro's gates, to be replaced by the real ones.
 - Not run: the synchroniser's MTBF; the gate netlist with SDF timing; signoff on any of it.

@@ -15,3 +15,8 @@ Bench faults, not design faults; kept because each made a correct design look wr
 - **Truncated unknown count.** The vector of outputs was one bit wider than its variable, so the
   top output was never checked for X. Fix: 11 bits, and a pytest case that a synchroniser without
   reset gives unknown_outputs > 0.
+- **Retention watch polled on the stimulus grid.** The watch of seq-06 was switched on and off by
+  a loop every 0.05 ns on the grid of the stimulus, so in the time step of a SLEEP or RST_N change
+  it could still be on, and the gate netlist's first response to the change counted as a failure
+  (1,139 of them). Fix: the loop runs 13 ps off the grid, and a change of a watched net is checked
+  again once its time step is over, against the time of the last SLEEP, RST_N or model change.

@@ -29,18 +29,48 @@ prints no figure on a missing or garbled file, a port whose word is wrong at the
 missing edge.
 
 ## Retention bench (benches/retention.sp)
-RST_N low holds the sequencer in the retention state in which sleep entry ends (header and footer
-off, ISO and WLCLAMP on, ASLEEP high), and the clocks are stopped. The array holds a checkerboard.
-Each cell's high node is set by `.ic` and its low node is left free, so that the operating point
-gives VVDD and VGND their equilibria. A 2 us transient follows, and the macro's own supply is
-averaged over its last 0.5 us. i_ret_na is printed only when the charge still moving on VVDD and
-VGND is small (DR9): C dV/dt under 2% of the current, with C at its upper bound, 25 pF on VVDD
-(DR13) and 5 pF on VGND (16 footer drains, 256 cells and the grid).
+The macro reaches retention through reset, which forces the state in which sleep entry ends
+(header and footer off, ISO and WLCLAMP on, ASLEEP high). The operating point is taken with RST_N
+low, SLEEP high and both clocks low. The array holds a checkerboard: each cell's high node is set
+by `.ic` and its low node is left free, so that the operating point gives VVDD and VGND their
+equilibria. The stimulus generator writes the timeline and the windows:
+
+| Time (ns) | What happens |
+|---|---|
+| 5 | RST_N rises with SLEEP high, so the macro stays in retention |
+| 10, 20, 30 | CLKA edges release the reset synchroniser; then both clocks stop low |
+| 1500-2000 | stopped window: i_ret_stopped_na, vgnd_ret_mv, vvdd_ret_mv and the lone columns |
+| 2000 | both clocks restart at 100 MHz, CLKB 3.7 ns after CLKA |
+| 2010-2060 | running window, five whole periods of both clocks: i_ret_na |
+| 2060.3 | SLEEP falls, 0.3 ns after a CLKA edge; w0 is at 2070 ns, both ports are released by 2084 ns |
+| 2100 | both clocks stop low |
+| 2150-2200 | idle window, awake with header and footer on: i_idle_na |
+
+Settling is cheap with the clocks stopped, so it comes first, and the clocked part is kept to the
+five periods that the window needs and the wake. The deck quits with an error if a measure fails
+or if READY_A or READY_B is not high through the idle window.
+
+Each window's current is the macro's supply charge over the window divided by its length. The
+charge comes from a current-controlled source that copies i(vvdd) into a 1 pF capacitor outside the
+macro, because averaging i(vvdd) itself misses by more than the leakage once clock edges fall in
+the window (seq-08). Each current is printed only when the charge still moving on VVDD and VGND is
+small (DR9): C dV/dt under 2% of the current, with C at its upper bound, 25 pF on VVDD (DR13) and
+5 pF on VGND (16 footer drains, 256 cells and the grid), and dV/dt from the means of the window's
+two halves. A window that does not settle prints a line without a figure, so the row fails.
 
 The clamp's worth is shown by two lone columns (a dpram_slice with its two precharge cells), each
 on its own supply in the same retention state. The stimulus' column has its footer off, so the
 clamp sets its VGND; the deck's second column has its footer on. Both are in the same operating
-point and transient.
+point and transient, and are measured in the stopped window.
+
+Figures at ff_1v98_70 on the extracted slice (`signoff sim signoff/dpram.toml retention --corner
+ff_1v98_70`, 2026-12-25): i_ret_na 17.838 nA, i_ret_stopped_na 17.743 nA, i_idle_na 10,427 nA,
+vgnd_ret_mv 200.82, vvdd_ret_mv 62.82, i_column_footer_off_na 0.8204 and i_column_footer_on_na
+1.4016. The bench before this change (RST_N and both clocks held low, commit 72827d8, same day and
+slice) gave i_ret_na 17.39 nA. The stopped figure is 0.35 nA higher because RST_N is now high and
+the gates hold the port clocks high. A first version with ten running periods (2010-2110 ns) gave
+the same i_ret_na to the last digit, and an idle window 150 ns after the clocks stopped gave
+10,362 nA.
 
 ## Cost
 CPU time is `time` around `signoff sim signoff/dpram.toml BENCH --corner CORNER` (user and system),
@@ -52,6 +82,7 @@ ss_1v62_m20 took 11.2 and 12.9 minutes, so the figures below carry about 15% of 
 | wake, ss_1v62_m20 | 13.4 min | 11.2 min (12.9 in a second run) | four runs end at 82 ns instead of 100 ns; no reload before the first run |
 | wake, ff_1v98_70 | not measured | 13.9 min | as above |
 | retention, ff_1v98_70 | 11.4 min | 3.2 min | one operating point instead of two; `.option noopiter` |
+| retention, ff_1v98_70, extracted slice, 2026-12-25 | 1.3 min (79 s) | 3.5 min (212 s) | the clocks run for five periods and the wake, and the idle window follows; ten periods and a later idle window took 4.3 min (259 s) |
 
 Figures before and after are equal. The wake figures at ss_1v62_m20, per run, match to the last
 digit printed (phase 0: t_wake_a 32.262, t_wake_b 42.295 ns, rush 4.162 mA, supply peak 7.182 mA),
