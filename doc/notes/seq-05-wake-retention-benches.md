@@ -72,6 +72,25 @@ the gates hold the port clocks high. A first version with ten running periods (2
 the same i_ret_na to the last digit, and an idle window 150 ns after the clocks stopped gave
 10,362 nA.
 
+## Retention at the cold crossings
+The retention bench's operating point did not finish at the three crossings at -20 C before this
+change (10-17 min of dynamic gmin stepping each, stopped by hand). With the new window it was
+retried once at each, one at a time, with the operating point bounded by count instead: a scratch
+configuration (not committed) that includes `signoff/crossings/dpram_crossings.toml` and adds
+`[spice] options = "gminsteps=10 srcsteps=10 itl1=50"`, so that gmin stepping takes ten fixed
+steps and source stepping ten, each of at most 50 Newton iterations (`signoff sim CONFIG retention
+--corner CORNER`, 2026-12-25):
+
+| Crossing | Result | CPU |
+|---|---|---|
+| x1_ss_1v98_m20 | gmin stepping failed, source stepping failed, the transient's own operating point failed (timestep too small): no figure | 4.8 min |
+| x4_fs_1v98_m20 | the same: no figure | 4.2 min |
+| x5_ss_1v62_m20_rc_low | the same: no figure | 6.3 min |
+
+Each run ends by count and fails, as a check that cannot run must. What is left is the operating
+point itself at -20 C, where only leakage holds VVDD and VGND (DR9); the windows after it are not
+reached there.
+
 ## Cost
 CPU time is `time` around `signoff sim signoff/dpram.toml BENCH --corner CORNER` (user and system),
 2026-12-24, with other workers' ngspice runs on the machine. Two runs of the same wake deck at
