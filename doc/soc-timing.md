@@ -52,8 +52,9 @@ because SLEEP comes from a CLKA flop and the wake needs the edge w0 after it. CL
 through a whole sleep and wake: port B then stays isolated with READY_B low until CLKB has given
 two edges after the wake flag.
 
-A CLKB edge less than about 1 ns after w0 may or may not be counted, because the wake flag opens
-the synchroniser's gate through a few gates. Port B is released at the second or third CLKB edge
+A CLKB edge that comes within the wake flag's path delay after w0 may or may not be counted,
+because the flag opens the synchroniser's gate through a few gates (0.5 ns in the gate netlist on
+the kit's functional models; not measured on transistors). Port B is released at the second or third CLKB edge
 after w0, so plan on READY_B within three CLKB periods of w0.
 
 ## RST_N
@@ -65,8 +66,8 @@ Assert RST_N only in retention or while neither port has an access in flight (CS
 their last edges). Reset isolates both ports at once, and a port's clock may rise as its gate
 closes: an access in flight is cut short, and the word that it writes is undefined.
 
-RST_N may rise at any time. Two CLKA rising edges after it rise the sequencer leaves reset (three
-if RST_N rises within a flop's recovery time of a CLKA edge). It stays in retention while SLEEP is
+RST_N may rise at any time. The sequencer leaves reset at the second CLKA rising edge after RST_N
+rises, or the third if RST_N rises within a flop's recovery time of a CLKA edge. It stays in retention while SLEEP is
 high, and wakes by the ordinary wake if SLEEP is low. From the second CLKA edge on, SLEEP follows
 its rule.
 
