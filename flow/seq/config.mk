@@ -25,3 +25,6 @@ export TNS_END_PERCENT  = 100
 export EQUIVALENCE_CHECK = 0
 export FOOTPRINT_TCL    = $(SEQ_FLOW_DIR)/keep.tcl
 export DONT_BUFFER_PORTS = 1
+
+# Build trees only after the clock gates: a buffer ahead of a gate would switch in retention.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets "rst_clk state_clk sync_clk"

@@ -19,3 +19,19 @@ hold time against the NOR and inverter (scratch deck, ss_1v62_m20), which the 0.
 benches still covers (seq-06). The gates are named cg_* rather than u_*, so `flow/seq/keep.tcl`
 leaves them free; the routed netlist keeps their sizes (or2_1 and or2_4 in `6_final.v`), because
 the flow resizes no clock gate.
+
+## Buffers ahead of the gates
+**Symptom.** With the or2 gates in place the flow still built a tree on CLKA and CLKB themselves:
+`clkbuf_0_CLKA`, two `clkbuf_1_*_f_CLKA` and the same on CLKB, plus a chain of five clkbuf_8 on
+CLKB that the builder added to balance port B's tree (routed netlist `6_final.v`, 2026-12-25).
+They sit between the pins and the gates, so in a routed build they would switch in retention,
+although the simulated netlist (Yosys, before any tree) has none of them.
+
+**Cause.** The tree builder takes every net of a defined clock, the pin nets included, and the
+gates are sinks of the pin nets.
+
+**Fix.** `flow/seq/config.mk` passes `-clk_nets "rst_clk state_clk sync_clk"` to the tree builder
+(CTS_ARGS, with the flow's two default options), so that trees are built only after the gates. In
+`6_final.v` CLKA now reaches cg_rst, cg_state and cg_porta, and CLKB reaches cg_sync and cg_portb,
+directly, and every clkbuf is on a gated net. `make -C rtl seqflow` then gave setup slack 1.111 ns,
+hold slack 0.090 ns and 0 route violations.
