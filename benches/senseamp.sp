@@ -11,17 +11,18 @@ VVDD VVDD 0 {vdd}
 VSS  VSS  0 0
 
 * bitline-like inputs: 12.7 mV a cycle outside +-vdi, 2.5 mV inside
-VSP SP 0 PWL(0 {vcm-vdo/2} 4n {vcm-vdo/2} 16n {vcm-vdi/2} 48n {vcm+vdi/2} 60n {vcm+vdo/2}
-+ 72n {vcm+vdi/2} 104n {vcm-vdi/2} 116n {vcm-vdo/2} 118n {vcm-vdo/2})
-VSN SN 0 PWL(0 {vcm+vdo/2} 4n {vcm+vdo/2} 16n {vcm+vdi/2} 48n {vcm-vdi/2} 60n {vcm-vdo/2}
-+ 72n {vcm-vdi/2} 104n {vcm+vdi/2} 116n {vcm+vdo/2} 118n {vcm+vdo/2})
+VSP SP 0 PWL(0 {vcm-vdo/2} 5n {vcm-vdo/2} 20n {vcm-vdi/2} 60n {vcm+vdi/2} 75n {vcm+vdo/2}
++ 90n {vcm+vdi/2} 130n {vcm-vdi/2} 145n {vcm-vdo/2} 147.5n {vcm-vdo/2})
+VSN SN 0 PWL(0 {vcm+vdo/2} 5n {vcm+vdo/2} 20n {vcm+vdi/2} 60n {vcm-vdi/2} 75n {vcm-vdo/2}
++ 90n {vcm-vdi/2} 130n {vcm+vdi/2} 145n {vcm+vdo/2} 147.5n {vcm+vdo/2})
 RSP SP INP 1k $ bench source impedance: 30 ps with the bitline, settles each kickback
 RSN SN INN 1k
 CBP INP VSS 30f $ column bitline, estimate
 CBN INN VSS 30f
 
-* SAE every 2 ns, high 1.1 ns, through the port's SAE buffer
-VSAE SAE_SRC 0 PWL(0 0 0.4n 0 0.5n {vdd} 1.5n {vdd} 1.6n 0 2n 0) r=0
+* SAE every 2.5 ns, high 1.1 ns, through the port's SAE buffer. The 1.4 ns low phase lets the
+* 0.42 um precharge pfets finish, as the macro's 8 ns between reads does (column-08).
+VSAE SAE_SRC 0 PWL(0 0 0.4n 0 0.5n {vdd} 1.5n {vdd} 1.6n 0 2.5n 0) r=0
 XBSAE SAE_SRC VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
 CSAE SAE VSS 130f $ 15 more sense amplifiers' SAE gates and 60 um of wire, estimate
 
@@ -51,7 +52,7 @@ foreach pass 1 2
 
   * reset drops the save list, so each pass repeats it
   save v(dout) v(sae) v(sp) v(sn) v(vvdd)
-  tran 50p 118n
+  tran 50p 147.5n
 
   * sentinels: a failed meas keeps the old value
   let vsup = 99
@@ -78,15 +79,15 @@ foreach pass 1 2
   * DOUT low before the rise, high at the peak, low at the end
   meas tran vsup find v(vvdd) at=3n
   let vh = vsup / 2
-  meas tran dlo0 find v(dout) at=3.9n
-  meas tran dhi  find v(dout) at=59.9n
-  meas tran dlo1 find v(dout) at=117.9n
+  meas tran dlo0 find v(dout) at=4.9n
+  meas tran dhi  find v(dout) at=74.9n
+  meas tran dlo1 find v(dout) at=147.4n
 
   * first and last DOUT crossing each way
-  meas tran t_up  when v(dout)=$&vh rise=1    from=3.9n to=59.9n
-  meas tran t_upx when v(dout)=$&vh cross=LAST from=3.9n to=59.9n
-  meas tran t_dn  when v(dout)=$&vh fall=1    from=59.9n to=117.9n
-  meas tran t_dnx when v(dout)=$&vh cross=LAST from=59.9n to=117.9n
+  meas tran t_up  when v(dout)=$&vh rise=1    from=4.9n to=74.9n
+  meas tran t_upx when v(dout)=$&vh cross=LAST from=4.9n to=74.9n
+  meas tran t_dn  when v(dout)=$&vh fall=1    from=74.9n to=147.4n
+  meas tran t_dnx when v(dout)=$&vh cross=LAST from=74.9n to=147.4n
   let ok = 1
   if vsup > 10 or vsup < 1
     echo "senseamp: ERROR supply not measured"
@@ -105,15 +106,15 @@ foreach pass 1 2
   end
 
   * the SAE edge that made each decision: the last one before the crossing
-  meas tran s_up  when v(sae)=$&vh rise=LAST from=3.9n  to=$&t_up
-  meas tran s_upx when v(sae)=$&vh rise=LAST from=3.9n  to=$&t_upx
-  meas tran s_dn  when v(sae)=$&vh rise=LAST from=59.9n to=$&t_dn
-  meas tran s_dnx when v(sae)=$&vh rise=LAST from=59.9n to=$&t_dnx
+  meas tran s_up  when v(sae)=$&vh rise=LAST from=4.9n  to=$&t_up
+  meas tran s_upx when v(sae)=$&vh rise=LAST from=4.9n  to=$&t_upx
+  meas tran s_dn  when v(sae)=$&vh rise=LAST from=74.9n to=$&t_dn
+  meas tran s_dnx when v(sae)=$&vh rise=LAST from=74.9n to=$&t_dnx
   if s_up < 0 or s_upx < 0 or s_dn < 0 or s_dnx < 0
     echo "senseamp: ERROR deciding SAE edge not found"
     quit 1
   end
-  if t_up - s_up > 2e-9 or t_upx - s_upx > 2e-9 or t_dn - s_dn > 2e-9 or t_dnx - s_dnx > 2e-9
+  if t_up - s_up > 2.5e-9 or t_upx - s_upx > 2.5e-9 or t_dn - s_dn > 2.5e-9 or t_dnx - s_dnx > 2.5e-9
     echo "senseamp: ERROR deciding SAE edge not found within one period of DOUT"
     quit 1
   end

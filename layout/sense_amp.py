@@ -20,11 +20,14 @@ TRACK_MID = XC        # SAE below the tail, S above it
 PIN_INP = XC - 1.2
 PIN_INN = XC - 0.6
 
+# DP, DN precharge and XA-XB equaliser on SAE, the narrowest pfet (column-08)
+W_PRECHARGE = 0.42
+
 # rows, bottom edge of each diffusion (um)
 TAP_BOTTOM = 0.15
 N_LOGIC = 1.01        # XI1N XI2N XS3 XS4 XS7 XS8, w 0.64
 P_LOGIC = 2.85        # XI1P XI2P XS1 XS2 XS5 XS6, w 1.26
-P_DRAIN = P_LOGIC + 1.26 + 1.75    # XM9 XM11 XM10, w 0.84
+P_DRAIN = P_LOGIC + 1.26 + 1.75    # XM9 XM11 XM10 at the top of a 0.84 band
 P_RESET = P_DRAIN + 0.84 + 1.0     # XM7 XM8, w 1
 P_CROSS = P_RESET + 1.0 + 0.9      # XM5 XM6, w 1.5
 NTAP = P_CROSS + 1.5 + 0.75        # well tap, 0.41 tall
@@ -183,16 +186,19 @@ def sense_amp(layout):
     pins["OUT"] = (MET2, TRACK_OUT, 0.1)
 
     # XM9 [SAE] | XM11 [SAE] | XM10 [SAE]: DP VVDD | XA XB | VVDD DN
-    dg, dr = islands(s, "p", P_DRAIN, 0.84, 0.15, [(1, None), (1, None), (1, None)])
     top_d = P_DRAIN + 0.84
+    dg, dr = islands(s, "p", top_d - W_PRECHARGE, W_PRECHARGE, 0.15, [(1, None), (1, None), (1, None)])
     low, high = P_DRAIN + 0.06, top_d - 0.06
     vvdd_bar(s, (dr[1], dr[4]), low)
+
+    # VVDD sources down to their bar in li
+    for i in (1, 4):
+        vwire(s, LI, dr[i], low, top_d - W_PRECHARGE + 0.2, 0.17)
     for i, track in ((0, TRACK_DP), (2, TRACK_XA), (3, TRACK_XB), (5, TRACK_DN)):
         strap(s, dr[i], track, high)
 
     # XM7 [SAE] VVDD [SAE] XM8: XA VVDD XB
     _, rr = islands(s, "p", P_RESET, 1.0, 0.15, [(2, None)])
-    top_r = P_RESET + 1.0
 
     # SAE: one poly bar under the reset gates, its pad on the full-width SAE rail
     sae_level = top_d + 0.5

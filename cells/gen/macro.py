@@ -16,7 +16,7 @@ PINS = (["CLKA", "CLKB", "CSA", "CSB", "WEA", "WEB"]
 
 # wiring of one wordline a port and one SAE inside one drawn slice, from its extracted netlist (fF)
 WL_IN_SLICE = {"A": 1.45, "B": 1.58}
-SAE_IN_SLICE = {"A": 5.22, "B": 5.17}
+SAE_IN_SLICE = {"A": 5.18, "B": 5.14}
 
 # wiring of each port's bitlines (true, complement) inside one drawn slice, from its extracted
 # netlist (fF); port B's pair runs on over port A's amplifier
@@ -150,7 +150,7 @@ def build_column():
         kit_load(n, "n", f"SAE{p}", "VSS", OTHERS, 1, "15 sense amplifier tails, 1/0.15")
         n.cap(f"SAE{p}", round(OTHERS * SAE_IN_SLICE[p], 2), f"their SAE wiring, {OTHERS} x {SAE_IN_SLICE[p]} fF")
         kit_load(n, "p", f"SAE{p}", "VVDD", 2 * OTHERS, 1, "their latch resets, 1/0.15")
-        kit_load(n, "p", f"SAE{p}", "VVDD", 3 * OTHERS, 0.84, "their input resets and equalisers, 0.84/0.15")
+        kit_load(n, "p", f"SAE{p}", "VVDD", 3 * OTHERS, 0.42, "their input resets and equalisers, 0.42/0.15")
         kit_load(n, "n", f"WEN{p}", "VSS", 2 * OTHERS, 2, "15 write drivers' enables, 2/0.15")
         kit_load(n, "p", f"PCHN{p}", "VVDD", 2 * OTHERS, 0.64, "15 precharge pairs, 0.64/0.15")
         kit_load(n, "p", f"PCHN{p}", "VVDD", OTHERS, 0.42, "15 equalisers, 0.42/0.15")

@@ -57,6 +57,9 @@ method are in column-04. The first figures, at a common mode of VDD - 0.1 V with
   in 0.59 ns (target 1.5 ns).
 - The precharge was later cut to 0.64 um pfets and a 0.42 um equaliser, because its enable's
   load was read power and the cycle leaves about 6 ns for the restore (periphery-11).
+- The amplifier's DP and DN precharge and its equaliser were later cut to 0.42 um, because SAE is
+  low for about 8 ns between reads in the macro and their gates are SAE's load. The latch resets
+  stay at 1 um for the offset (column-08).
 
 ## Not done
 - The precharge, write driver and dout_latch have no bench of their own; they run in the

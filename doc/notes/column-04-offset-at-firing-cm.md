@@ -71,7 +71,8 @@ sky130_fd_sc_hd__buf_8 loaded with 130 fF for the other 15 sense amplifiers and 
 differential input holds at -96 mV, rises to +96 mV and falls back. The span covers five sigma of an
 amplifier three times worse than this one, so that such a slip reads as a large offset and not as a
 run without a figure (benches-05). Inside +-20 mV the input moves 2.5 mV a cycle; outside it moves
-12.7 mV a cycle, where only a faulty amplifier decides.
+12.7 mV a cycle, where only a faulty amplifier decides. The period is now 2.5 ns with the same high
+phase, so that the narrower precharge pfets finish while SAE is low (column-08).
 
 For the first and last DOUT crossing of each direction, the bench finds the last SAE rising edge
 before it and reads the input at the sources at that edge: the input at which that decision was

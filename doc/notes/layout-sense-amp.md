@@ -15,7 +15,7 @@ Rows from the foot to the head (y is the bottom edge of the row's diffusion):
 | substrate tap, VSS rail | 0.15 | | |
 | logic nfets, w 0.64 | 1.01 | XI1N XS3 XS4, XS8 XS7 XI2N | VSS [OUT] OUTB [YA] VSS [XA] YA, YB [XB] VSS [YB] OUT [OUTB] VSS |
 | logic pfets, w 1.26 | 2.85 | XS2 XS1 XI1P, XI2P XS5 XS6 | OUTB [OUT] NA [YA] VVDD [XA] YA, YB [XB] VVDD [YB] NB [OUTB] OUT |
-| precharge, w 0.84 | 5.86 | XM9, XM11, XM10 | DP [SAE] VVDD, XA [SAE] XB, VVDD [SAE] DN |
+| precharge, w 0.42 | 6.28 | XM9, XM11, XM10 | DP [SAE] VVDD, XA [SAE] XB, VVDD [SAE] DN |
 | reset, w 1 | 7.70 | XM7 XM8 | XA [SAE] VVDD [SAE] XB |
 | cross pfets, w 1.5 | 9.60 | XM5 XM6 | XA [XB] VVDD [XA] XB |
 | well tap, VVDD rail | 11.85 | | |
@@ -27,6 +27,8 @@ Rows from the foot to the head (y is the bottom edge of the row's diffusion):
 The logic rows share their six gates in vertical poly from the nfets to the pfets. One well covers
 every pfet row and the well tap (y 2.25 to 12.44, the full width). The SAE gates of the reset and
 precharge rows hang on one poly bar between the two rows, contacted at x = 1.5 under the SAE rail.
+The precharge row's diffusion lies at the top of its old 0.84 um band, so that its gates still reach
+that bar, and its VVDD sources drop to their bar at the band's foot in li (column-08).
 
 ## Pins
 
@@ -87,7 +89,7 @@ is as long as the cell's width allows. The remaining systematic offset and its f
 column-06.
 
 DP and DN get the same junction: 3.36 um2 from the row (half of each region to either device on
-it), 5.34 um2 and 39.96 um in all with XM3 or XM4 and XM9 or XM10. S holds the two shared A-B
+it), 5.22 um2 and 39.12 um in all with XM3 or XM4 and XM9 or XM10. S holds the two shared A-B
 regions and the tail's source, 3.65 um2 and 27.7 um. The LVS keeps XD1 to XD4, because their drain
 is not on VSS, and merges each pair. It drops XDV1 and XDV2, which lie wholly on VSS and load no
 net, so the schematic leaves them out.
@@ -125,12 +127,13 @@ sum of every coupling on the node, scratch runs on the previous cut and on this 
 | OUT | 2.64 | 2.64 | OUTB | 2.45 | 2.45 |
 | S | 3.82 | 3.12 | SAE | 4.83 | 4.83 |
 
-INP and INN grew by the stubs up to their bars, which now sit above the pads. The bitline
-(about 30 fF) swamps the difference between them. In the drawn slice
-(`signoff run signoff/slice.toml --only drc,lvs,pex`, final layout) port B's amplifier gives DP
-5.83 and DN 5.81 fF. Port A's gives DP 5.86 and DN 6.31 fF, because port B's bitlines and VGND pass
-over the DN half of port A's amplifier on met3. The previous cut gave 5.58 and 5.97 fF there, so
-that imbalance is the slice's and is unchanged.
+INP and INN grew by the stubs up to their bars, which now sit above the pads. The bitline (about 30
+fF) swamps the difference between them. In the drawn slice (`signoff run signoff/slice.toml --only
+drc,lvs,pex`, final layout) port B's amplifier gives DP 5.83 and DN 5.81 fF. Port A's gives DP 5.86
+and DN 6.31 fF, because port B's bitlines and VGND pass over the DN half of port A's amplifier on
+met3. The previous cut gave 5.58 and 5.97 fF there, so that imbalance is the slice's and is
+unchanged. With the precharge row at 0.42 um (column-08) the same extraction gives port B's
+amplifier DP 5.77 and DN 5.75 fF, port A's DP 5.80 and DN 6.25 fF.
 
 ## Estimated loads in the bench
 
