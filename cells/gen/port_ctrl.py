@@ -13,7 +13,7 @@ PORTS = (["CLK", "CS", "WE", "A0", "A1", "A2", "A3"] + [f"DIN{i}" for i in range
 
 def aoi21_sae(n, a, b, c, y, vdd, tag):
     """Y = !((A & B) | C), pull-up (A || B) in series with C; sized to drive SAE."""
-    n.mos("p", f"{tag}_p", c, vdd, 40.0, why="RDENB: on before the wordline rises")
+    n.mos("p", f"{tag}_p", c, vdd, 28.0, why="RDENB: on before the wordline rises; 28, not 40, as it is RDENB's load at every read (periphery-14)")
     n.mos("p", y, a, f"{tag}_p", 40.0, shared=True, why="fires SAE as the timer's tap falls")
     n.mos("p", y, b, f"{tag}_p", 4.0, shared=True, why="hold, SAE fed back through SAEB")
     n.mos("n", y, a, f"{tag}_n", 1.0)
