@@ -25,7 +25,7 @@ XM5 XA XB VVDD VVDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.5
 XM6 XB XA VVDD VVDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.21 pd=3.58 ps=1.78
 
 * reset while SAE is low
-XM7 XA SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.28 $ 1 um: at 0.42 the offset sigma rose by a fifth (column-08)
+XM7 XA SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.28 $ 1 um: at 0.42 the offset sigma rose by up to 17 % (column-08)
 XM8 XB SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.28
 XM9 DP SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest: SAE is low 8 ns between reads, and these gates load SAE at every read (column-08)
 XM10 DN SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

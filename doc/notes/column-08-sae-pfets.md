@@ -7,7 +7,7 @@ between reads, so that size bought nothing there. Their gates load SAE, which po
 every read, and their crowbar with the tail flows from VVDD at every decision.
 
 XM9, XM10 and XM11 are now 0.42 um, the narrowest pfet. XM7 and XM8 stay at 1 um, because at
-0.42 um they raised the offset sigma by about a fifth. The measurements follow, and the power
+0.42 um they raised the offset sigma by 6 to 17 % (17 % at sf, to 6.56 mV). The measurements follow, and the power
 figures are in periphery-14.
 
 ## Reset within the bench's low phase
@@ -40,18 +40,20 @@ over the run: VVDD feeds the amplifier, VDD the SAE buffer and its load.
 | 1 / 0.42 (kept) | 2.5 ns | fs_1v62_70 | 0 | 0.05 | 0.0004 | 171.3 | 269.0 |
 
 With the old 2 ns clock five 0.42 um pfets leave XA and XB up to 1 mV apart at ss and sf when SAE
-rises (0.31 mV with the kept sizes), a history that the macro never has. The charge that the amplifier then draws from VVDD
-falls by 44 fC at ss, which is the incomplete reset and not a saving. The bench therefore clocks
-SAE every 2.5 ns with the same 1.1 ns high phase, and the ramp keeps its steps per cycle
-(12.7 mV outside +-20 mV, 2.5 mV inside). With the kept sizes the 1.4 ns low phase leaves at most
-0.39 mV on DP and DN and 0.003 mV between XA and XB, less than the old sizes left at the old clock.
-One sample at tt, both passes, took 3.9 s of CPU against 3.6 s with the old clock (ngspice on
-signoff's sample deck, machine shared, 2026-12-25).
+rises (0.31 mV with the kept sizes), a history that the macro never has. The charge that the
+amplifier then draws from VVDD falls by 44 fC at ss, mostly through the incomplete reset, since at
+the 2.5 ns clock the same sizes save 10 fC. The bench therefore clocks SAE every 2.5 ns with the
+same 1.1 ns high phase, and the ramp keeps its steps per cycle (12.7 mV outside +-20 mV, 2.5 mV
+inside). With the kept sizes the 1.4 ns low phase leaves at most 0.39 mV on DP and DN and 0.003 mV
+between XA and XB, less than the old sizes left at the old clock. One sample at tt, both passes,
+took 3.9 s of CPU against 3.6 s with the old clock (ngspice on signoff's sample deck, machine
+shared, 2026-12-25).
 
 In the bench the kept sizes save only 1.8 fC from VVDD and 2.7 fC on SAE a decision at tt. In the
 macro port B's sixteen amplifiers draw 11 uA less from VVDD (periphery-14), about 7 fC each a
-read. The macro's SAE rises more slowly than the bench's buffered edge, so the pfets and the tail
-conduct together for longer there, and that overlap is what the narrower pfets cut most.
+read. A likely reason is that the macro's SAE, with sixteen amplifiers on one driver, rises more
+slowly than the bench's buffered edge, so that the pfets and the tail conduct together for longer.
+The two edges were not compared.
 
 ## Offset
 30 fixed-seed samples a corner on the schematic, `signoff sim signoff/dpram.toml senseamp --corner C
