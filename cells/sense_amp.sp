@@ -29,7 +29,7 @@ XM7 XA SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 
 XM8 XB SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.28
 XM9 DP SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest: SAE is low 8 ns between reads, and these gates load SAE at every read (column-08)
 XM10 DN SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM11 XA SAE XB VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equaliser: clears the last decision's residue
+XM11 XA SAE XB VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equaliser: clears the last decision's residue; 0.42 as XM9
 
 * isolation inverters
 XI1P YA XA VVDD VVDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1764 pd=3.1 ps=1.54 $ equal latch-node load whatever the stored state (column-01)
