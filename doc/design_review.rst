@@ -38,31 +38,31 @@ Review of the plan
      - high
      - Track order BLA BLBA, VGND shield, BLBB BLB with the estimated coupling capacitors;
        neighbouring columns mirrored.
-     - coupling bench on the extracted slice (signoff sim, 2026-12-25): coupled_diff_mv 2.51-5.49
-       mV against the 20 mV budget at the five corners (0.42-1.61 mV on the schematic); macro bench:
-       A writes while B reads other rows with CLKB stepped 0, +-0.3, +-0.6, +-1 ns.
+     - coupling bench on the extracted slice (signoff sim, 2026-12-25, commit 29da7dd):
+       coupled_diff_mv 3.45-6.86 mV against the 20 mV budget at the five corners; macro bench: A
+       writes while B reads other rows with CLKB stepped 0, +-0.3, +-0.6, +-1 ns (row function).
    * - DR4
      - Split timing ten times too long; a timer started from the clock mistracks the decoder.
      - medium
      - The timer starts from the replica wordline's far end; the sense tap was shortened (R3).
-     - access bench at every corner on the extracted slice (CI, 2026-12-25, after L1 below):
-       smallest split at SAE 149.6 mV at ss_1v62_m20 (port B) and 172.4 mV at sf_1v62_m20,
-       149.6-287.3 mV over the five corners, largest 310.4 mV at ff; ss sits 0.4 mV under the
-       150 mV window (schematic: 170.6 mV at ss).
+     - access bench at every corner on the extracted slice (CI on commit 29da7dd, 2026-12-25):
+       each port's smallest split at SAE 203.3 / 203.9 mV (A / B) at ss_1v62_m20 and 239.4 /
+       229.0 mV at sf_1v62_m20, 203.3-286.8 mV over the five corners, largest 321.0 mV at ff
+       against 0.4 VDD.
    * - DR5
      - The end of the cycle races the sense amplifier and the write; sense amplifiers fired on
        writes.
      - high
-     - Ordered end of cycle: timer, WLEN off, far-end wordline low and sense done, WEN off, precharge
-       on; SAE gated by the latched WE.
+     - Ordered end of cycle: timer, WLEN off, far-end wordline low and sense done, WEN off,
+       precharge on; SAE gated by the latched WE.
      - macro bench: DOUT checked after writes on the same port; precharge after WEN (R2 below).
    * - DR6
      - Wake releases the wordlines with the periphery in a random state.
      - high
-     - ISO holds each port's cycle latch reset at any VVDD; always-on clamps on every wordline; ports
-       released at least a cycle after the header is fully on.
-     - wake bench starts with both ports' cycle latches set and a write latched, VVDD and bitlines at
-       0, and reads back clean (row wakeup).
+     - ISO holds each port's cycle latch reset at any VVDD; always-on clamps on every wordline;
+       ports released at least a cycle after the header is fully on.
+     - wake bench starts with both ports' cycle latches set and a write latched, VVDD and bitlines
+       at 0, and reads back clean (row wakeup).
    * - DR7
      - Sleep entry on the edge that accepts the last access.
      - high
@@ -97,18 +97,19 @@ Review of the plan
    * - DR12
      - A minimum-length header cannot meet droop and leakage together.
      - medium
-     - Header pfet_01v8 at L = 0.25 um, stage 0 48 um and stage 1 720 um; the precharge waits for WEN
-       (R2).
-     - power bench at ss_1v62_m20 (signoff sim, 2026-12-24): lowest VVDD 44.0 mV below VDD against
-       the 50 mV budget, after four recorded attempts (the header's note); retention row for the
-       header's leakage.
+     - Header pfet_01v8 at L = 0.25 um, stage 0 48 um and stage 1 720 um; the precharge waits for
+       WEN (R2).
+     - power bench at ss_1v62_m20 on the extracted slice (signoff sim, 2026-12-25, commit
+       29da7dd): lowest VVDD 35.7 mV below VDD against the 50 mV budget (four recorded attempts on
+       the schematic in the header's note); retention row for the header's leakage.
    * - DR13
      - Wake, decap and rush did not fit.
      - medium
      - VVDD capacitance about 11.5 pF (8.5 pF decap), under 25 pF; stage 0 48 um alone until w0;
        release checked at 0.95 VDD.
-     - wake bench (row wakeup at ss_1v62_m20) prints VVDD at each port's release and the rush; at
-       ff_1v98_70 (signoff sim, 2026-12-24) the rush is 8.79 mA against 10 mA.
+     - wake bench (row wakeup at ss_1v62_m20) prints VVDD at each port's release, 99.69% of VDD in
+       CI on commit 29da7dd, and the rush; at ff_1v98_70 (signoff sim, 2026-12-25, commit 29da7dd)
+       the rush is 9.19 mA against 10 mA.
    * - DR14
      - The model's C_BL and t_SAE would miss by 40-75%.
      - medium
@@ -119,8 +120,8 @@ Review of the plan
      - CI over its time.
      - low
      - Benches cut to their cases (R4 below).
-     - the README records the whole signoff run's cost: 344.0 core-minutes in CI on the extracted
-       slice (R4 below).
+     - the README records the whole signoff run's cost: 222.4 core-minutes in CI on commit
+       29da7dd (R4 below).
 
 Second review of the plan
 -------------------------
@@ -155,8 +156,8 @@ Cases found by reading the plan.
      - A checkerboard cannot show address errors or swapped data bits.
      - high
      - A distinct word in every row: preset 1<<r, then each port writes 16 distinct irregular words
-       (checkerboard with its diagonal bit inverted, and its complement), each read back after all of
-       that port's writes.
+       (checkerboard with its diagonal bit inverted, and its complement), each read back after all
+       of that port's writes.
      - macro bench cycles 20-78 (row function); the argument per fault in the macro program's note.
    * - Case 4
      - A write into a row that the other port reads in the same cycle is never simulated.
@@ -180,13 +181,13 @@ Findings from the netlists and waveforms of the first cut that met every row.
      - Fix
      - Covered by
    * - R1
-     - An access on the sleep-entry edge e1 still starts: at tt a write to row 9 on e1 drove BLBA0 to
-       0 V and a 0.89 V runt on WL9.
+     - An access on the sleep-entry edge e1 still starts: at tt a write to row 9 on e1 drove BLBA0
+       to 0 V and a 0.89 V runt on WL9.
      - high
-     - READY is latched in each port_ctrl with CS and gates the cycle start (GO = CS & READY & !ISO);
-       the latch takes READY low in the clock-low phase after e0.
-     - macro bench writes the complement into row 9 on e1 and reads the old word in cycles 54, 62 and
-       72 (row function, every corner); scratch runs at tt and ff in the READY note.
+     - READY is latched in each port_ctrl with CS and gates the cycle start (GO = CS & READY &
+       !ISO); the latch takes READY low in the clock-low phase after e0.
+     - macro bench writes the complement into row 9 on e1 and reads the old word in cycles 54, 62
+       and 72 (row function, every corner); scratch runs at tt and ff in the READY note.
    * - R2
      - The precharge returns 50-120 ps before WEN falls (ss): precharge and write driver conduct
        together for 42-127 ps at the deepest VVDD dip.
@@ -199,26 +200,26 @@ Findings from the netlists and waveforms of the first cut that met every row.
        (1.41-1.44 V at sf), the input pair kicks the bitlines, and the offset was measured at the
        wrong common mode.
      - high
-     - The timer's first stage pulls down through 12 copies of the cell's read path; one complex gate
-       drives and holds SAE; SAE ends the read wordline; replica row driver and NAND3 scaled 3x and
-       5x.
-     - access bench prints split_at_sae_mv per port and the common mode at SAE at every corner (170.6
-       mV at ss, 228.6 mV at sf, at least 167.0 mV everywhere in CI); senseamp bench at the firing
-       common mode (row sense_offset_sigma, 6.71-7.34 mV); kickback in the sense amplifier's note.
+     - The timer's first stage pulls down through copies of the cell's read path (twelve on the
+       schematic, four since the slice was drawn, L1); one complex gate drives and holds SAE; SAE
+       ends the read wordline; replica row driver and NAND3 scaled 3x and 5x.
+     - access bench prints each port's split at SAE and the common mode at SAE at every corner
+       (DR4's figures, CI on commit 29da7dd); senseamp bench at the firing common mode (row
+       sense_offset_sigma, 5.10-5.92 mV in the same CI); kickback in the sense amplifier's note.
    * - R4
      - Sign-off cost: CI took 119 of its 120 minutes, the macro bench's 141 cycles dominating.
      - medium
      - Macro program cut from 141 to 79 cycles with every case (its note argues each), its edges
        aligned where no case needs them apart, its largest step 1 ns; power and wake benches
        shortened; retention bench at one operating point.
-     - ``time make signoff`` in CI: 253.0 core-minutes on the schematic, 344.0 core-minutes and 77.3
-       minutes of wall time at five jobs on the extracted slice (README); the 200 core-minutes are
-       not met (pending r4_signoff_cost, three attempts in the macro bench's cost note).
+     - ``time make signoff`` in CI on commit 29da7dd: 222.4 core-minutes and 51.8 minutes of wall
+       time at five jobs on the extracted slice (README); the 200 core-minutes are not met
+       (pending r4_signoff_cost, three attempts in the macro bench's cost note).
 
-Review of the drawn slice
--------------------------
+Findings on the drawn slice
+---------------------------
 
-Findings from the slice's layout, its checks and its extracted netlist.
+Findings from the slice's layout, its checks and its extracted netlist, met while it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -246,19 +247,21 @@ Findings from the slice's layout, its checks and its extracted netlist.
        the same way on the right.
      - slice LVS (``signoff run signoff/slice.toml``, check lvs).
    * - L3
-     - The extracted bitlines are unequal within each pair (BLA 18.7, BLBA 20.6, BLB 22.5, BLBB
-       26.7 fF of wiring) and port B's pair is the heavier.
+     - The extracted bitlines are unequal within each pair (BLA 18.97, BLBA 20.99, BLB 22.53, BLBB
+       26.77 fF of wiring) and port B's pair is the heavier.
      - medium
-     - None yet: the coupled differential is 2.51-5.49 mV against 20 mV (DR3) and the split is
-       within its window. Equal links from the access devices and port B's pair beside the
-       amplifiers would remove it.
+     - Between the ports: port B's timer carries the difference (R7). Within a pair, none: the
+       coupled differential is 3.45-6.86 mV against 20 mV (DR3). Equal links from the access
+       devices and port B's pair beside the amplifiers would remove it.
      - coupling bench on the extracted slice (DR3); access bench per port.
    * - L4
      - The input pair's dummies with their gates on VSS stayed in the extracted netlist as devices
        that the schematic lacks.
      - low
-     - The dummies are islands of their own, gate, source and drain all on VSS, so LVS drops them.
-       (A first cut put them on the tail node S, whose junction they then loaded: L6.)
+     - The dummies were first made islands of their own, wholly on VSS, which LVS drops (a first
+       cut had put them on the tail node S, whose junction they then loaded: L6). Since the quad is
+       on one diffusion (R6), the four dummies beside DP and DN are devices of the schematic too
+       (gate and source on VSS), and only the two end dummies, wholly on VSS, are dropped.
      - slice LVS; the sense amplifier's layout note.
    * - L5
      - A via left out of a supply path cuts a block off without any simulation noticing it at once.
@@ -273,10 +276,13 @@ Findings from the slice's layout, its checks and its extracted netlist.
        times the schematic's junction, and the precharge and its enable were sized for a restore
        in 0.6 ns that the cycle does not need. The amplifier's input row is redrawn (the B fingers
        share S, the dummies sit on VSS), and the precharge pfets are 0.64 um with the smallest
-       equaliser and a smaller PCH_N driver: 1.475 mW. Two earlier ends of the read's wordline and
-       an input isolation were tried and taken out (periphery-11).
-     - power bench, row active_power; access bench and slice read bench for the restore and the
-       split.
+       equaliser and a smaller PCH_N driver: 1.475 mW (signoff sim, periphery-11). Two earlier ends
+       of the read's wordline and an input isolation were tried and taken out. The one-diffusion
+       quad (R6) and port B's timer load (R7) then took it to 1.497 mW, and the amplifier's
+       precharge and equaliser pfets on SAE at 0.42 um with a smaller RDENB pfet in the SAE driver
+       took it back (periphery-14).
+     - power bench, row active_power: 1.470 mW in CI on commit 29da7dd; access bench and slice read
+       bench for the restore and the split.
    * - L7
      - Hold margin at fs_1v62_70, mismatch sample 12 of the extracted slice: no figure, because
        the bench found VGND at 525 mV (about 300 mV elsewhere) with two cell checks failed.
@@ -285,3 +291,65 @@ Findings from the slice's layout, its checks and its extracted netlist.
        search's initial point left it at its metastable point, whose crowbar current (8.3 uA)
        raised VGND. Every row is now held by the .ic (array-14): 563 mV in that sample.
      - holdnm bench, row hold_noise_margin at every corner.
+
+Review of the drawn slice
+-------------------------
+
+Findings from the repaired cells, the layout script and the benches of the drawn slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - The retention figure held only with both clocks stopped: the sequencer alone drew 9.88 uA
+       at ff_1v98_70 with both clocks at 100 MHz and 2.15 uA with CLKB alone.
+     - high
+     - Five always-on OR gates in the sequencer hold each clock high while its flops or port have
+       nothing to do (reset synchroniser, state flops, CLKB synchroniser, each port's control),
+       with enables that change while their clock is high; the runts that the wake flag and RST_N
+       can cut are argued harmless in the gating's note (seq-06). The flow builds its clock trees
+       only after the gates, since a tree on the pins would switch in retention (seq-09). The
+       rules that this puts on the SoC are in ``doc/soc-timing.md``.
+     - retention bench with RST_N and SLEEP high and both clocks at 100 MHz (row
+       retention_current, 18.06 nA with the clocks running and 17.97 nA stopped at ff_1v98_70, CI on
+       commit 29da7dd); seqbench's retention watch (no watched net changes in retention, RTL and
+       gates) and its gating cases (row sequencer_bench); wake bench at ss_1v62_m20 (row wakeup,
+       42.10 ns in the same CI); seqflow slacks with the gates (setup 1.111 ns, hold 0.090 ns, no
+       route violation, same CI).
+   * - R6
+     - The input quad was common-centroid in its gates only: each A finger was its own island while
+       the B fingers shared one, which the kit's stress model turns into a systematic offset
+       (12.5 mV nominal on the schematic with the old geometry's sa and sb).
+     - high
+     - The quad is drawn on one continuous diffusion of ten gates (end dummy, dummy, A, B, dummy,
+       dummy, B, A, dummy, end dummy); the schematic carries each finger as its own instance with
+       its drawn sa, sb and junctions (column-06, layout-sense-amp).
+     - senseamp bench with its nominal pass (offset_nominal_mv 1.25 mV at every corner, on the
+       bench's 2.5 mV grid, CI on commit 29da7dd) beside the row's 30 samples (row
+       sense_offset_sigma, sigma 5.10-5.92 mV, mean 1.71-1.92 mV); slice DRC and LVS.
+   * - R7
+     - Port B's split was below its window at ss: both timers were equal while port B's bitlines
+       run over port A's amplifier on met3 (sliceread 141.7 mV against 168.6 mV for port A).
+     - high
+     - Port B's timer node carries a copy of the wiring by which its heavier bitline and its
+       wordline exceed port A's (7.9 fF from the slice's extraction), and each port's replica
+       wordline carries its own port's wordline wiring (periphery-12, periphery-13).
+     - access bench (split_at_sae_a_mv and _b_mv, A / B 203.3 / 203.9 mV at ss_1v62_m20 and 239.4 /
+       229.0 mV at sf_1v62_m20, within 6% of each other at every corner, CI on commit 29da7dd) and
+       slice read bench (split_a_mv and split_b_mv, 185.8 / 180.6 mV at ss_1v62_m20 and 214.0 /
+       202.5 mV at sf_1v62_m20, within 7% at every corner, same CI), both on the extracted slice at
+       every corner.
+   * - R8
+     - Records no longer matched the runs: faults miscounted, DR3, DR4, DR12 and R3 figures from
+       earlier runs, twelve timer copies where there are four, the rc crossings pending although
+       they cannot change a figure.
+     - low
+     - Every figure in the overview and this table rewritten from the run that it names; the rc
+       crossings stated for what they are (``doc/crossings.md``) and taken off the pending list.
+     - the runs named in each row.

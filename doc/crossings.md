@@ -113,9 +113,12 @@ At the three cold crossings the bench did not get past its operating point: ngsp
 dynamic gmin stepping after 17 (x1), 11 (x4) and 10 (x5) minutes, and the runs were stopped. The
 hot ones took 3-4 minutes. The macro holds its data at these crossings in the macro and wake
 benches' own retention phases, but their current is not measured. The case stays in
-signoff/pending as `crossing_retention_cold`. The operating point needs a start that converges
-when the leakage is small (a .nodeset of VVDD and VGND near their settled values, for example),
-which was not tried.
+signoff/pending as `crossing_retention_cold`. The bench was retried at the three cold crossings
+once its window ran both clocks (2026-12-25, on the extracted slice), with the operating point
+bounded by count (ten gmin and ten source steps of at most 50 iterations): gmin stepping, source
+stepping and the transient's own operating point failed at all three, after 4.2 to 6.3 minutes of CPU
+each (the retention bench's note, seq-05). A start that converges when the leakage is small (a
+.nodeset of VVDD and VGND near their settled values, for example) was not tried.
 
 ## The passives crossings
 x5 and x6 pair the slow and fast transistors with the other end of the kit's resistor and

@@ -79,14 +79,14 @@ ss_1v62_m20 and sf_1v62_m20 (0.02 to 0.04 ns before the gate). Hold every input 
 which the macro's benches launch at.
 
 ## Figures
-From the whole-macro benches on sixteen extracted slices, `signoff sim signoff/dpram.toml BENCH
---corner CORNER`, 2026-12-25, each at its row's corner:
+From the whole-macro benches on sixteen extracted slices, each at its row's corner, in the
+sign-off of commit 29da7dd (`.ci/run`, 2026-12-25):
 
 | Figure | Condition | Value |
 |---|---|---|
-| i_ret_na | retention, SLEEP and RST_N high, both clocks at 100 MHz, ff_1v98_70 | 17.84 nA |
-| i_ret_stopped_na | retention, both clocks stopped low, ff_1v98_70 | 17.74 nA |
-| i_idle_na | awake after a wake, both clocks stopped, no access, ff_1v98_70 | 10.43 uA |
-| t_wake_ns | SLEEP's fall to the later port's first correct read, worst of four CLKB phases, ss_1v62_m20 | 42.04 ns (port A 32.05 ns) |
-| t_access_ns | clock edge to valid DOUT, ss_1v62_m20 | 2.47 ns |
-| p_active_mw | both ports at 100 MHz, A writes and B reads random data, tt_1v80_27 | 1.477 mW |
+| i_ret_na | retention, SLEEP and RST_N high, both clocks at 100 MHz, ff_1v98_70 | 18.06 nA |
+| i_ret_stopped_na | retention, both clocks stopped low, ff_1v98_70 | 17.97 nA |
+| i_idle_na | awake after a wake, both clocks stopped, no access, ff_1v98_70 | 10.40 uA |
+| t_wake_ns | SLEEP's fall to the later port's first correct read, worst of four CLKB phases, ss_1v62_m20 | 42.10 ns (port A 32.09 ns) |
+| t_access_ns | clock edge to valid DOUT, ss_1v62_m20 | 2.53 ns |
+| p_active_mw | both ports at 100 MHz, A writes and B reads random data, tt_1v80_27 | 1.470 mW |

@@ -102,3 +102,13 @@ time and 344.0 core-minutes: the macro runs took 38.2 to 50.3 minutes each and t
 to 10.1, from the run folders' file times, and the slice's configuration about 6 minutes. Its
 changes (the amplifier's input row, the smaller precharge) were for power, not for cost. The row
 stays open.
+
+The CI after the clock gating, the amplifier's one-diffusion quad, port B's timer load and the
+smaller SAE pfets (2026-12-25, commit 29da7dd, five jobs, both configurations) took 51.8 minutes of
+wall time and 222.4 core-minutes (13,191.8 s user, 155.2 s sys). From the run folders' file times
+the macro runs took 25.1 to 31.4 minutes each, against 38.2 to 50.3 before, with the same 79-cycle
+program and solver settings. The cause of the drop was not traced: none of those changes was made
+for cost, and the per-run CPU was not measured. The senseamp bench costs about twice its old CPU a
+sample, because each sample now also runs a nominal pass (column-06). The row stays open at 11%
+over its limit; at 222.4 core-minutes a 2-core machine would need about 111 minutes for the
+sign-off alone, against CI's 120.
