@@ -10,7 +10,8 @@ VDD  VDD  0 {vdd}
 VVDD VVDD 0 {vdd}
 VSS  VSS  0 0
 
-* bitline-like inputs: 12.7 mV a cycle outside +-vdi, 2.5 mV inside
+* bitline-like inputs: 12.7 mV a cycle outside +-vdi, 2.5 mV inside; the nominal pass narrows
+* the inner span to +-4 mV, 0.5 mV a cycle, since its offset lies within 0-2.5 mV (column-06)
 VSP SP 0 PWL(0 {vcm-vdo/2} 5n {vcm-vdo/2} 20n {vcm-vdi/2} 60n {vcm+vdi/2} 75n {vcm+vdo/2}
 + 90n {vcm+vdi/2} 130n {vcm-vdi/2} 145n {vcm-vdo/2} 147.5n {vcm-vdo/2})
 VSN SN 0 PWL(0 {vcm+vdo/2} 5n {vcm+vdo/2} 20n {vcm+vdi/2} 60n {vcm-vdi/2} 75n {vcm-vdo/2}
@@ -41,12 +42,13 @@ XPIN PIN VSS VSS VDD VDD PINB sky130_fd_sc_hd__buf_2
 CPIN PINB VSS 10f
 
 .control
-* run the sample, then the same ramp with the PDK's mismatch switched off
+* run the sample, then the ramp with the PDK's mismatch switched off and a finer inner step
 foreach pass 1 2
   set label = sample
   if $pass = 2
     set label = nominal
     alterparam MC_MM_SWITCH=0
+    alterparam vdi=0.004
     reset
   end
 

@@ -28,9 +28,11 @@ mismatch and prints offset_mv. The second sets the PDK's mismatch switch MC_MM_S
 alterparam and reset and prints offset_nominal_mv, which is therefore equal in every sample of a
 run. A check at tt gave the same DOUT crossing in the second pass after seeds 1 and 7 as in a deck
 with MC_MM_SWITCH = 0 from the start. Note that reset drops the save list, so each pass repeats
-it. The nominal figure has the bench's resolution (half a 2.5 mV step each way), so 1.25 mV stands
-for anything from 0 to 2.5 mV. The mean below is the average of the 30 offset_mv values in the
-run's sample logs (spec/senseamp/C_sample_N/run.log under the run's folder).
+it. The mean below is the average of the 30 offset_mv values in the run's sample logs
+(spec/senseamp/C_sample_N/run.log under the run's folder). The nominal pass first ran the
+sample's ramp, 2.5 mV a cycle inside +-20 mV, so that 1.25 mV stood for anything from 0 to 2.5
+mV, and a third of the smallest sigma (1.70 mV) could not be told from it. It now narrows the
+inner span to +-4 mV, 0.5 mV a cycle (below, "The nominal pass's step").
 
 The second pass doubles the bench's cost. One sample at tt on one thread (ngspice on signoff's
 deck with its .spiceinit, machine lightly loaded, 2026-12-25) took 1.75 s of CPU with the one-pass
@@ -119,3 +121,36 @@ the island layout gave 1.4751 mW. The quad adds a dummy's 6 um gate edge beside 
 which a quad on one diffusion cannot avoid, and takes S from 5.45 to 3.65 um2 of junction. The
 split of the 0.018 mW by block was not rerun, so it is not attributed. The margin to the limit is
 now 7 uW.
+
+## The nominal pass's step
+
+**What was seen.** On the bench's 2.5 mV step the nominal pass printed 1.25 mV at every corner,
+which only says that the systematic offset lies between 0 and 2.5 mV. The quad's design asks for
+at most a third of the offset sigma, 1.70 to 1.97 mV at the five corners, so the figure could not
+show it.
+
+**Cause.** The nominal pass reused the sample's ramp, whose inner span of +-20 mV is sized for
+the samples' spread, not for one offset near zero.
+
+**Fix.** The nominal pass sets `vdi` to 0.004 with the mismatch switch (alterparam, then reset):
+the inner span is +-4 mV, 0.5 mV a cycle, over the same 40 ns, and the outer ramps still start
+from +-96 mV. The transient is as long as before, so the bench's cost is unchanged. The flip each
+way is read at the first SAE edge past it, so the offset lies within a quarter of a millivolt of
+the printed mean of the two flips.
+
+`signoff sim signoff/dpram.toml senseamp --corner C --samples 2`, 2026-12-26 (the nominal pass is
+the same in both samples):
+
+| Corner | flip rising (mV) | flip falling (mV) | offset_nominal_mv | a third of CI's sigma (mV) |
+|---|---|---|---|---|
+| tt_1v80_27 | 1.628 | 0.872 | 1.25 | 1.82 |
+| ss_1v62_m20 | 1.650 | 0.350 | 1.00 | 1.70 |
+| ff_1v98_70 | 1.622 | 0.878 | 1.25 | 1.97 |
+| sf_1v62_m20 | 2.148 | 0.352 | 1.25 | 1.86 |
+| fs_1v62_70 | 1.630 | 0.870 | 1.25 | 1.70 |
+
+The systematic offset is 1.0 to 1.25 mV, within the 1.14 mV that the A and B fingers' currents
+give (above), and under a third of the sigma at every corner. At sf the two flips lie 1.8 mV
+apart, against 0.76 mV elsewhere: the amplifier keeps a little of its last decision there (its
+memory, column-01), and the mean of the two flips takes it out. The sigmas are those of CI on
+commit 29da7dd (5.45, 5.11, 5.92, 5.59 and 5.10 mV); the sample pass did not change.
