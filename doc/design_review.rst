@@ -330,8 +330,8 @@ Findings from the repaired cells, the layout script and the benches of the drawn
      - The quad is drawn on one continuous diffusion of ten gates (end dummy, dummy, A, B, dummy,
        dummy, B, A, dummy, end dummy); the schematic carries each finger as its own instance with
        its drawn sa, sb and junctions (column-06, layout-sense-amp).
-     - senseamp bench with its nominal pass (offset_nominal_mv 1.25 mV at every corner, on the
-       bench's 2.5 mV grid, CI on commit 29da7dd) beside the row's 30 samples (row
+     - senseamp bench with its nominal pass (offset_nominal_mv 1.00-1.25 mV on a 0.5 mV step,
+       under a third of the sigma at every corner, CI on commit e9e7007) beside the row's 30 samples (row
        sense_offset_sigma, sigma 5.10-5.92 mV, mean 1.71-1.92 mV); slice DRC and LVS.
    * - R7
      - Port B's split was below its window at ss: both timers were equal while port B's bitlines
@@ -344,7 +344,9 @@ Findings from the repaired cells, the layout script and the benches of the drawn
        229.0 mV at sf_1v62_m20, within 6% of each other at every corner, CI on commit 29da7dd) and
        slice read bench (split_a_mv and split_b_mv, 185.8 / 180.6 mV at ss_1v62_m20 and 214.0 /
        202.5 mV at sf_1v62_m20, within 7% at every corner, same CI), both on the extracted slice at
-       every corner.
+       every corner. The window holds for each port's split (its smallest); the largest splits at
+       sf_1v62_m20, 259.6 mV (A) and 266.3 mV (B) in the access bench, lie above 250 mV on each
+       port's lighter line, whose wiring the layout does not balance with its pair's (open).
    * - R8
      - Records no longer matched the runs: faults miscounted, DR3, DR4, DR12 and R3 figures from
        earlier runs, twelve timer copies where there are four, the rc crossings pending although

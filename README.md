@@ -68,14 +68,16 @@ carries the drawn junctions and each finger's sa and sb. signoff's table marks t
 which is not built. Judged corners are in bold.
 
 Runs named below:
-- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-25, on commit 29da7dd: `time make
+- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-26, on commit e9e7007: `time make
   signoff` ran `signoff/dpram.toml` and `signoff/slice.toml` whole, at five jobs. CI passed.
   `signoff/dpram.toml` ended **SIGNOFF OPEN**: every row met but the error model's, which is
   pending. `signoff/slice.toml` ended **SIGNOFF PASS**: DRC with zero errors in both decks, LVS
   matched, 236.6 fF of extracted wiring, both slice rows met at every corner and the layout fault
-  caught.
+  caught. The CI on commit 29da7dd (2026-12-25), before the offset bench's nominal pass took its
+  finer step, gave the same figures in every row below except offset_nominal_mv.
 - **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner, 2026-12-25,
-  on commit 29da7dd.
+  on commit 29da7dd, whose circuits, layout and benches other than the offset bench are those of
+  e9e7007.
 
 | Row (specification) | Limit | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +112,7 @@ Figures that no row names, from the same benches:
 | access: largest split at SAE, mV, extracted slice | <= 0.4 VDD | 288.2 | 236.3 | 321.0 | 266.3 | 241.4 | [CI] |
 | sliceread: split_a_mv / split_b_mv, extracted | as above | 231.6 / 222.3 | 185.8 / 180.6 | 252.4 / 236.7 | 214.0 / 202.5 | 192.9 / 187.6 | [CI] |
 | senseamp: mean offset of the 30 samples, mV | | 1.83 | 1.71 | 1.88 | 1.92 | 1.88 | [CI] |
-| senseamp: offset_nominal_mv, no mismatch | | 1.25 | 1.25 | 1.25 | 1.25 | 1.25 | [CI] |
+| senseamp: offset_nominal_mv, no mismatch, 0.5 mV step | at most a third of the sigma | 1.25 | 1.00 | 1.25 | 1.25 | 1.25 | [CI] |
 | retention: i_ret_stopped_na, both clocks stopped low | | | | 17.97 | | | [CI] |
 | retention: i_idle_na, awake, clocks stopped, no access | | | | 10,404 | | | [CI] |
 | retention: VGND / VVDD in retention, mV | VDD - VGND >= 1.25 V | | | 200.7 / 50.3 | | | [CI] |
@@ -123,9 +125,17 @@ Figures that no row names, from the same benches:
 | power: VVDD droop, lowest / mean, mV | 50 at ss (DR12) | 46.2 / 5.3 | 35.7 / 6.0 | | | | [CI], [S] at ss |
 | coupling: coupled_diff_mv, extracted slice | <= 20 (DR3) | 6.49 | 5.98 | 6.86 | 3.45 | 5.98 | [S] |
 
-The offset bench reads its flip points on a 2.5 mV grid, so the nominal 1.25 mV means a nominal
-offset between 0 and 2.5 mV. The same schematic with the old layout's one-gate islands (its sa and
-sb added) gave 12.5 mV nominal, which the one-diffusion quad removed (`doc/notes/column-06`).
+The offset bench's nominal pass reads its flip points on a 0.5 mV step, so its figure lies within
+0.25 mV of the systematic offset, which is under a third of the offset sigma at every corner. The
+same schematic with the old layout's one-gate islands (its sa and sb added) gave 12.5 mV nominal,
+which the one-diffusion quad removed (`doc/notes/column-06`).
+
+The 150-250 mV window at ss and sf holds for each port's split, its smallest over the reads and
+columns, which the access and slice read benches print. The largest splits at sf_1v62_m20 in the
+access bench, 259.6 mV (port A) and 266.3 mV (port B), lie above 250 mV, on each port's lighter
+line: one timer instant serves both lines of a pair, and the drawn pair's lines differ by 2.0 fF
+(A) and 4.3 fF (B) of wiring. Balancing each pair's wiring in the layout would narrow that
+spread; it was not done.
 Retention with both clocks running draws 0.1 nA more than with them stopped; before the clock
 gates the sequencer alone drew 9.88 uA with both clocks running at ff_1v98_70.
 
@@ -136,11 +146,12 @@ retention bench at the three cold crossings still gets no operating point (`sign
 ## Sign-off cost
 | Run | Wall time | CPU, user plus sys | Limit |
 |---|---|---|---|
-| `time make signoff` in [CI], five jobs, eight cores, both configurations | 51.8 min (3,110 s) | 222.4 core-minutes (13,191.8 s user, 155.2 s sys) | 200 core-minutes |
-| the same in the CI before it (commit e2c001a) | 77.3 min (4,640 s) | 344.0 core-minutes | 200 core-minutes |
+| `time make signoff` in [CI], five jobs, eight cores, both configurations | 52.0 min (3,123 s) | 222.7 core-minutes (13,200.2 s user, 159.7 s sys) | 200 core-minutes |
+| the same in the CI on commit 29da7dd | 51.8 min (3,110 s) | 222.4 core-minutes (13,191.8 s user, 155.2 s sys) | 200 core-minutes |
+| the same in the CI before the clock gates (commit e2c001a) | 77.3 min (4,640 s) | 344.0 core-minutes | 200 core-minutes |
 
-The sign-off is 11% over its 200 core-minutes. The five macro runs dominate it, at 25 to 31
-minutes each in [CI] (38 to 50 in the CI before, whose drop was not traced), and the slice's
+The sign-off is 11% over its 200 core-minutes. The five macro runs dominate it, at 24 to 30 minutes
+each in [CI] (38 to 50 in the CI before the clock gates, whose drop was not traced), and the slice's
 configuration took about 6 minutes of wall time. Five jobs run the macro bench's five corners
 together in 21 of the machine's 23 GiB. The attempts and what is left are in
 `doc/notes/benches-07-macro-cost.md`, and the row stays open as `r4_signoff_cost` in

@@ -112,3 +112,7 @@ for cost, and the per-run CPU was not measured. The senseamp bench costs about t
 sample, because each sample now also runs a nominal pass (column-06). The row stays open at 11%
 over its limit; at 222.4 core-minutes a 2-core machine would need about 111 minutes for the
 sign-off alone, against CI's 120.
+
+The CI on commit e9e7007 (2026-12-26), which changed only the offset bench's nominal ramp, took 52.0
+minutes of wall time and 222.7 core-minutes (13,200.2 s user, 159.7 s sys), the macro runs 24 to
+30 minutes each.

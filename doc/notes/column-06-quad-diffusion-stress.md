@@ -154,3 +154,5 @@ give (above), and under a third of the sigma at every corner. At sf the two flip
 apart, against 0.76 mV elsewhere: the amplifier keeps a little of its last decision there (its
 memory, column-01), and the mean of the two flips takes it out. The sigmas are those of CI on
 commit 29da7dd (5.45, 5.11, 5.92, 5.59 and 5.10 mV); the sample pass did not change.
+The CI on commit e9e7007 (2026-12-26) printed the same offset_nominal_mv at every corner, and the
+same sigma and mean as on 29da7dd.
