@@ -331,8 +331,8 @@ Findings from the repaired cells, the layout script and the benches of the drawn
        dummy, B, A, dummy, end dummy); the schematic carries each finger as its own instance with
        its drawn sa, sb and junctions (column-06, layout-sense-amp).
      - senseamp bench with its nominal pass (offset_nominal_mv 1.00-1.25 mV on a 0.5 mV step,
-       under a third of the sigma at every corner, CI on commit e9e7007) beside the row's 30 samples (row
-       sense_offset_sigma, sigma 5.10-5.92 mV, mean 1.71-1.92 mV); slice DRC and LVS.
+       under a third of the sigma at every corner, CI on commit e9e7007) beside the row's 30
+       samples (row sense_offset_sigma, sigma 5.10-5.92 mV, mean 1.71-1.92 mV); slice DRC and LVS.
    * - R7
      - Port B's split was below its window at ss: both timers were equal while port B's bitlines
        run over port A's amplifier on met3 (sliceread 141.7 mV against 168.6 mV for port A).
