@@ -346,7 +346,8 @@ Findings from the repaired cells, the layout script and the benches of the drawn
        202.5 mV at sf_1v62_m20, within 7% at every corner, same CI), both on the extracted slice at
        every corner. The window holds for each port's split (its smallest); the largest splits at
        sf_1v62_m20, 259.6 mV (A) and 266.3 mV (B) in the access bench, lie above 250 mV on each
-       port's lighter line, whose wiring the layout does not balance with its pair's (open).
+       port's lighter line, whose wiring the layout does not balance with its pair's (open,
+       pending as r7_split_largest_sf).
    * - R8
      - Records no longer matched the runs: faults miscounted, DR3, DR4, DR12 and R3 figures from
        earlier runs, twelve timer copies where there are four, the rc crossings pending although

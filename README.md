@@ -135,7 +135,7 @@ columns, which the access and slice read benches print. The largest splits at sf
 access bench, 259.6 mV (port A) and 266.3 mV (port B), lie above 250 mV, on each port's lighter
 line: one timer instant serves both lines of a pair, and the drawn pair's lines differ by 2.0 fF
 (A) and 4.3 fF (B) of wiring. Balancing each pair's wiring in the layout would narrow that
-spread; it was not done.
+spread; it was not done, and the case stays in `signoff/pending` as `r7_split_largest_sf`.
 Retention with both clocks running draws 0.1 nA more than with them stopped; before the clock
 gates the sequencer alone drew 9.88 uA with both clocks running at ff_1v98_70.
 
