@@ -8,7 +8,7 @@
 #   make -k crossings JOBS=4 MACRO_JOBS=4   every bench once at the crossings of the ranges (not CI)
 #   make layout       draw the slice (build/layout/dpram_slice.gds, doc/plots/slice_layout.png)
 #   make lvs          the slice's sign-off: DRC, LVS, extraction and the read bench on it
-#   make shmoo        not built yet (signoff/pending lists it)
+#   make shmoo        the error model's BER and margin against supply and corner (not CI)
 CORNER  ?= tt_1v80_27
 BENCH   ?= senseamp
 SAMPLES ?= 30
@@ -21,7 +21,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 GENERATED := cells/decoder.sp cells/port_ctrl.sp cells/dpram_macro.sp benches/dut.sp \
              benches/macro_stim.sp benches/macro_strobes.txt benches/access_stim.sp benches/access_strobes.txt benches/power_stim.sp benches/power_strobes.txt benches/retention_stim.sp benches/wake_stim.sp benches/wake_strobes.txt \
-             benches/sliceread_dut.sp benches/sliceread_stim.sp benches/sliceread_reads.sp
+             benches/sliceread_dut.sp benches/sliceread_stim.sp benches/sliceread_reads.sp \
+             benches/model_stim.sp benches/model_reads.sp
 
 # klayout.db comes with the machine's Python ($PYTHON_EXE), not with python3
 PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has klayout)
@@ -86,8 +87,18 @@ layout:
 lvs: layout
 	signoff run -j $(JOBS) signoff/slice.toml
 
-shmoo:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The error model's bit-error rate and margin over supply and corner: the model bench at each point,
+# its comparison transient included; the results are recorded in doc/shmoo.md.
+SHMOO_CORNERS := tt_1v80_27,ss_1v62_m20,ff_1v98_70,sf_1v62_m20,fs_1v62_70
+SHMOO_VDD     := 1.62,1.71,1.8,1.89,1.98
+
+shmoo: SHELL := /bin/bash
+shmoo: .SHELLFLAGS := -o pipefail -c
+shmoo: all
+	@mkdir -p build/shmoo
+	signoff sim signoff/dpram.toml model --corner $(SHMOO_CORNERS) --at vdd=$(SHMOO_VDD) \
+	    -j $(JOBS) --out build/shmoo/runs | tee build/shmoo/sim.log
+	$(PYTHON) model/shmoo.py build/shmoo/runs build/shmoo/shmoo.csv
 
 clean:
 	rm -rf build

@@ -12,3 +12,7 @@ column, vector names on the first line).
 | wake_wave_start_dip.txt | tests/test_measure_wake.py | wake_wave_a_late.txt with SLEEP starting at 1.0 V, dipping to 0.8 V at 10 ps with a 20 mA spike and back at 1.8 V by 0.2 ns, and a 9 mA supply peak at 50 ns, after READY_A: t0 10.05 ns, rush 5 mA, supply peak 9 mA |
 | wake_wave_coarse.txt | tests/test_measure_wake.py | wake_wave_a_late.txt with DOUTA's last transition sampled only at 40 ns (bit 0 at 1.8 V, the other 1 bits at 0.36 V) and 42 ns (the word): bit 0 crosses 0.3 VDD at 41.4 ns, the rest 0.7 VDD at 41.25 ns, so t_wake_a_ns is 31.35 |
 | sliceread_waves.sp, sliceread_reads_case.sp, sliceread_reads_garbled.sp, sliceread_reads_late.sp | tests/test_sliceread.py | PWL waves for the slice read check (benches/sliceread_check.sp), run for 30 ns at VDD 1.8 V: port A reads 1 at 10 ns and 0 at 20 ns, port B 0 and 1; SAEA rises through 0.9 V at 11.1 and 21.1 ns, SAEB at 11.3 and 21.3 ns; at each crossing one bitline sits below 1.8 V by its `.param` dip (defaults: A 200 and 150 mV, B 300 and 250 mV toward the stored bit, so the smallest splits are 150 and 250 mV); DOUT levels and SAEB's high level are `.param`s too. The case list holds the four reads; the garbled one lacks one bit; the late one adds a read whose strobe falls after the run |
+| model_transient.log, model_transient_short.log | tests/test_model.py | The slice read check's lines for sixteen reads, A and B at each edge, stored bits 0 0 1 1 repeated: splits A0 225, B0 237, A1 213, B1 207 mV at every read; the short one lacks read 4 |
+| model_offset.log, model_offset_one_way.log | tests/test_model.py | An offset sample's lines: decisions -1.8 and +1.8 V at the bisection's ends and an offset of 2.5 mV; the one-way file decides +1.8 V at both ends |
+| model_table_garbled.txt | tests/test_model.py | A cell-current table whose second row has a field that is not a number |
+| model_caps_garbled.sp | tests/test_model.py | A slice netlist with one capacitor given as 2fF, which the model's reader does not take |
