@@ -9,6 +9,8 @@
 #   make layout       draw the slice (build/layout/dpram_slice.gds, doc/plots/slice_layout.png)
 #   make lvs          the slice's sign-off: DRC, LVS, extraction and the read bench on it
 #   make shmoo        not built yet (signoff/pending lists it)
+#   make plots        the datasheet's plots and table from make signoff's run folders, after
+#                     retention runs at five temperatures (not CI; fails until make shmoo is built)
 CORNER  ?= tt_1v80_27
 BENCH   ?= senseamp
 SAMPLES ?= 30
@@ -26,7 +28,7 @@ GENERATED := cells/decoder.sp cells/port_ctrl.sp cells/dpram_macro.sp benches/du
 # klayout.db comes with the machine's Python ($PYTHON_EXE), not with python3
 PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has klayout)
 
-.PHONY: all seq cells test sim mc bench signoff crossings crossings-blocks crossings-macro layout lvs shmoo clean
+.PHONY: all seq cells test sim mc bench signoff crossings crossings-blocks crossings-macro layout lvs shmoo plots clean
 all: seq cells layout
 
 seq:
@@ -88,6 +90,23 @@ lvs: layout
 
 shmoo:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# Datasheet plots and electrical table (doc/datasheet.md). RUNS and SLICE_RUNS hold a whole sign-off's
+# spec folders, PLOT_RUN names that run in the table. The retention runs go three at a time, as
+# each holds about 4.25 GiB.
+RUNS       ?= build/signoff/dpram/spec
+SLICE_RUNS ?= build/signoff/slice/spec
+PLOT_RUN   ?= signoff run, commit $(shell git rev-parse --short HEAD)
+RET_TEMPS  ?= -20,0,27,50,70
+PLOTS      := $(PYTHON) doc/plots/make_plots.py
+
+plots: all
+	@mkdir -p build/plots
+	signoff sim signoff/dpram.toml retention --corner ff_1v98_70 --at temp=$(RET_TEMPS) -j 3 --out build/signoff/rettemp
+	$(PLOTS) retention build/signoff/rettemp/spec/retention/*/ --out doc/plots/retention_vs_temp.png > build/plots/retention.md
+	$(PLOTS) wake $(RUNS)/wake/ss_1v62_m20 --out doc/plots/wake.png > build/plots/wake.md
+	$(PLOTS) table --source "$(PLOT_RUN)" $(RUNS)/values.csv --source "$(PLOT_RUN)" $(SLICE_RUNS)/values.csv > build/plots/electrical.md
+	$(PLOTS) shmoo build/shmoo/shmoo.csv --out doc/plots/split_ber_vs_supply.png
 
 clean:
 	rm -rf build

@@ -12,3 +12,9 @@ column, vector names on the first line).
 | wake_wave_start_dip.txt | tests/test_measure_wake.py | wake_wave_a_late.txt with SLEEP starting at 1.0 V, dipping to 0.8 V at 10 ps with a 20 mA spike and back at 1.8 V by 0.2 ns, and a 9 mA supply peak at 50 ns, after READY_A: t0 10.05 ns, rush 5 mA, supply peak 9 mA |
 | wake_wave_coarse.txt | tests/test_measure_wake.py | wake_wave_a_late.txt with DOUTA's last transition sampled only at 40 ns (bit 0 at 1.8 V, the other 1 bits at 0.36 V) and 42 ns (the word): bit 0 crosses 0.3 VDD at 41.4 ns, the rest 0.7 VDD at 41.25 ns, so t_wake_a_ns is 31.35 |
 | sliceread_waves.sp, sliceread_reads_case.sp, sliceread_reads_garbled.sp, sliceread_reads_late.sp | tests/test_sliceread.py | PWL waves for the slice read check (benches/sliceread_check.sp), run for 30 ns at VDD 1.8 V: port A reads 1 at 10 ns and 0 at 20 ns, port B 0 and 1; SAEA rises through 0.9 V at 11.1 and 21.1 ns, SAEB at 11.3 and 21.3 ns; at each crossing one bitline sits below 1.8 V by its `.param` dip (defaults: A 200 and 150 mV, B 300 and 250 mV toward the stored bit, so the smallest splits are 150 and 250 mV); DOUT levels and SAEB's high level are `.param`s too. The case list holds the four reads; the garbled one lacks one bit; the late one adds a read whose strobe falls after the run |
+| wake_wave_ready_b_later.txt | tests/test_make_plots.py | wake_wave_a_late.txt with READY_B rising at 55.05 ns instead of 45.05 ns |
+| wake_run_case.sp, wake_post_case.log | tests/test_make_plots.py | the rest of a wake run folder for the plot script: `.param vdd=1.8`, and t_wake_a_ns 30 and t_wake_b_ns 20 |
+| shmoo_case.csv, shmoo_garbled.csv | tests/test_make_plots.py | the error model's table at five corners, 1.62-1.98 V in 0.09 V steps, ports A and B: split 190 mV at ss_1v62_m20, 1.62 V, port A (other corners 200-280 mV), 20 mV more a step, port B 5 mV less, need 40 mV, BER 1e-(margin/10), 0 at ff_1v98_70, 1.98 V; the garbled copy has BER n/a on line 8 |
+| signoff_case/ | tests/test_make_plots.py | run folders of a sign-off at tt, ss and ff: dpram/spec/values.csv (read access 2.5, 1.75, 1.25 ns in the order ss, tt, ff; read noise margin samples tt 300, 350, 320, ss 410, 400, 380, ff 260, 250, 270 mV; hold noise margin tt 600, 610, ss 550, 540, ff 630, 620 mV; retention at ff, wake at ss, power at tt) with post.log or run.log of access, retention, wake and power; slice/ with its values.csv and a report.json (slice area 1041.93 um2); extra/, a second run with wakeup at tt (35 ns) and at ss (99 ns), active power at ss, the model's BER at ss (2.5e-12, no unit), and the logs of wake at tt and power at ss only; values_garbled.csv has read access 1.7.5 on line 6 |
+| retention_case/, retention_garbled/ | tests/test_make_plots.py | retention run logs of ff, 1.98 V at -20, 27 and 70 C (i_ret_na 9.5, 12.25, 18.0 nA; i_ret_stopped_na 9.4, 12.0, 17.9 nA; vgnd_ret_mv 200.5 and vvdd_ret_mv 50.25 in each); the garbled one at 50 C prints i_ret_na with no number |
+| empty_case.csv | tests/test_make_plots.py | an empty file |
