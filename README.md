@@ -9,6 +9,8 @@ clocks may keep running in retention, because always-on gates in the sequencer h
 inside the macro still. Every analog block is a hand-written ngspice subcircuit on the kit's
 devices, and the power-mode sequencer is SystemVerilog synthesised to sky130_fd_sc_hd.
 
+The [wearable-dpram datasheet](doc/datasheet.md) gives the SoC integrator the pins, timing, power modes and electrical figures.
+
 The slice is drawn and passes DRC and LVS, and on sixteen extracted slices the whole macro reads
 every bit at every corner and meets every row of the specification that is built. The sign-off's
 verdict is SIGNOFF OPEN, not SIGNOFF PASS, because the error model is not built yet; only SIGNOFF
