@@ -32,8 +32,8 @@ at any edge, and the macro goes back to retention without releasing port A.
 | CLKA edge | Macro |
 |---|---|
 | e0 samples SLEEP high | READY_A and READY_B fall; port A's access on e0 completes |
-| e1 | ISO_A, ISO_B, WLCLAMP_A, WLCLAMP_B rise; port B's clock is held |
-| e2 | header and footer off, ASLEEP rises; port A's and the state clocks are held |
+| e1 | ISO_A, ISO_B, WLCLAMP_A, WLCLAMP_B rise; both ports' clocks are held |
+| e2 | header and footer off, ASLEEP rises; the state clock is held |
 | SLEEP falls | footer and header stage 0 on, without a clock edge |
 | w0 | whole header on, ASLEEP falls; the wake flag starts the CLKB synchroniser |
 | w0 + 1 | port A released, READY_A rises |

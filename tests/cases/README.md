@@ -16,3 +16,9 @@ column, vector names on the first line).
 | model_offset.log, model_offset_one_way.log | tests/test_model.py | An offset sample's lines: decisions -1.8 and +1.8 V at the bisection's ends and an offset of 2.5 mV; the one-way file decides +1.8 V at both ends |
 | model_table_garbled.txt | tests/test_model.py | A cell-current table whose second row has a field that is not a number |
 | model_caps_garbled.sp | tests/test_model.py | A slice netlist with one capacitor given as 2fF, which the model's reader does not take |
+| wake_wave_ready_b_later.txt | tests/test_make_plots.py | wake_wave_a_late.txt with READY_B rising at 55.05 ns instead of 45.05 ns |
+| wake_run_case.sp, wake_post_case.log | tests/test_make_plots.py | the rest of a wake run folder for the plot script: `.param vdd=1.8`, and t_wake_a_ns 30 and t_wake_b_ns 20 |
+| shmoo_case.csv, shmoo_garbled.csv | tests/test_make_plots.py | the error model's table at five corners, 1.62-1.98 V in 0.09 V steps, ports A and B: split 190 mV at ss_1v62_m20, 1.62 V, port A (other corners 200-280 mV), 20 mV more a step, port B 5 mV less, need 40 mV, BER 1e-(margin/10) with its log10 beside it, 1e-300 (the floor, log10 -320) at ff_1v98_70, 1.98 V, and 3% against the transient everywhere; the garbled copy has BER n/a on line 8 |
+| signoff_case/ | tests/test_make_plots.py | run folders of a sign-off at tt, ss and ff: dpram/spec/values.csv (read access 2.5, 1.75, 1.25 ns in the order ss, tt, ff; read noise margin samples tt 300, 350, 320, ss 410, 400, 380, ff 260, 250, 270 mV; hold noise margin tt 600, 610, ss 550, 540, ff 630, 620 mV; retention at ff, wake at ss, power at tt) with post.log or run.log of access, retention, wake and power; slice/ with its values.csv and a report.json (slice area 1041.93 um2); extra/, a second run with wakeup at tt (35 ns) and at ss (99 ns), active power at ss, the model's BER at ss (2.5e-12, no unit), and the logs of wake at tt and power at ss only; values_garbled.csv has read access 1.7.5 on line 6 |
+| retention_case/, retention_garbled/ | tests/test_make_plots.py | retention run logs of ff, 1.98 V at -20, 27 and 70 C (i_ret_na 9.5, 12.25, 18.0 nA; i_ret_stopped_na 9.4, 12.0, 17.9 nA; vgnd_ret_mv 200.5 and vvdd_ret_mv 50.25 in each); the garbled one at 50 C prints i_ret_na with no number |
+| empty_case.csv | tests/test_make_plots.py | an empty file |
