@@ -228,26 +228,31 @@ the amplifier needs to decide correctly. On the transistors, each port's smalles
 over all reads and columns is at least 39.8 times the amplifier's offset sigma at the same corner
 (203.3 mV against 5.11 mV at ss_1v62_m20, CI, commit e9e7007). That ratio leaves out noise.
 
-The error model gives each port's bit-error rate as BER = Q(split / sqrt(sigma_offset² +
-sigma_noise²)), over supply at every corner. Its split comes from a DC sweep of the bitcell's read
-current, the simulated wordline and sense timing and the column's small-signal capacitance. Its
-offset sigma comes from the sense amplifier's own fixed-seed mismatch run, and its noise from a
-.noise analysis. ngspice has no periodic noise analysis and its devices are
-silent in a transient, so the model's input-referred noise is an estimate from .noise of a clocked
-circuit, taken at one bias point of the amplifier, and not a measurement of the latch as it fires.
+The error model gives each port's split at SAE from the cell's read current integrated over the
+wordline's rise up to SAE, over the bitline pair's capacitance with the coupling between its two
+lines. The current comes from a DC sweep of the bitcell with both of its wordlines on, the
+wordline and SAE waveforms from the timer's run, and the capacitance from the extracted slice. The
+split needed is the offset's mean plus 6.0 times the combined sigma of offset and noise, for one
+error in 1e9 reads, and BER = Q((split - |mean|) / sqrt(sigma_offset² + sigma_noise²)). The offset
+comes from 30 fixed-seed mismatch samples of the amplifier. ngspice has no periodic noise analysis
+and its devices are silent in a transient, so the model's input-referred noise is an estimate from
+.noise of a clocked circuit, taken where the amplifier starts to integrate, and not a measurement
+of the latch as it fires. It is 0.3 to 0.5 mV rms, against an offset sigma of 5.3 to 6.2 mV.
 
 ![Split at SAE and bit-error rate against supply, each corner and port, from the error model](plots/split_ber_vs_supply.png)
 
 The plot shows, for each corner and port, the model's split at SAE with the split that it needs,
-and the bit-error rate, at 1.62, 1.71, 1.80, 1.89 and 1.98 V. The model is not built yet, so this
-revision has no plot and the model's rows above are pending. `make plots` draws it once `make
-shmoo` writes the model's table.
+and the log10 of the bit-error rate, at 1.62, 1.71, 1.80, 1.89 and 1.98 V (`make shmoo` on commit
+5b6db2a, 2026-12-26; model). The smallest split is 172.5 mV, at ss_1v62_m20 and 1.62 V, where the
+amplifier needs 33.2 mV, so the margin is 139.2 mV. The largest BER over the whole range is 2.2e-200
+(ff_1v98_70, 1.62 V, port B), far below 1e-9. At every point the model's split lies 3.1 to 5.6%
+above the split at SAE in a transient of the extracted column. The whole table is in the
+project's shmoo record (wearable-dpram, Shmoo of the error model).
 
 ## What is not characterised
 - No bench measures the input setup time, the sleep entry's times in nanoseconds or the retention
   current with the port inputs switching.
 - The macro's area is not given, because the periphery is not drawn. Only the slice's area is.
-- The error model's split, bit-error rate and margin are pending.
 - The crossings of the specification's ranges (for example slow and cold at 1.98 V) were run on
   the schematic of an earlier design only, not on the extracted slice. The retention bench gets no
   operating point at the three crossings at -20 C.
