@@ -30,6 +30,13 @@ def excess_wiring(p):
     return bitline + wordline
 
 
+def pair_excess(p):
+    """Port p's lighter and heavier bitline, and the wiring by which the heavier exceeds the lighter (fF)."""
+    true, comp = BL_IN_SLICE[p]
+    lines = (f"BL{p}", f"BLB{p}")
+    return (*lines, comp - true) if true < comp else (*lines[::-1], true - comp)
+
+
 def periphery(n, hdr_n0, hdr_n1):
     """The header, VVDD's decoupling and the two grids, as in the macro."""
     L = n.lines
@@ -75,8 +82,11 @@ def port(n, p, columns, din, wlclamp, ready, iso, lumped_replica=False, clock=No
     n.cap(f"SAE{p}", 15, "SAE wire between the drawn slices and the turn, 0.2 fF/um")
     n.cap(f"WEN{p}", 12, "WEN wire across 16 write drivers, 0.2 fF/um")
     n.cap(f"PCHN{p}", 12, "PCH_N wire across 16 precharge cells, 0.2 fF/um")
+    lighter, heavier, excess = pair_excess(p)
     for c in columns:
         L.append(f"XPRE{p}{c} BL{p}{c} BLB{p}{c} PCHN{p} VVDD precharge")
+        L.append(f"CBAL{p}{c} {lighter}{c} VSS {excess:.2f}f $ {heavier}'s extra wiring in the slice, as a dummy run: "
+                 "either value then reads with one split (periphery-15)")
         L.append(f"XWD{p}{c} BL{p}{c} BLB{p}{c} D{p}{c} WEN{p} VVDD VSS write_driver")
         L.append(f"XDL{p}{c} Q{p}{c} QB{p}{c} DO{p}{c} VVDD VSS dout_latch")
         L.append(f"XISO{p}{c} DO{p}{c} ISO_{p} VSS VSS VDD VDD DOUT{p}{c} "
