@@ -250,9 +250,9 @@ Findings from the slice's layout, its checks and its extracted netlist, met whil
      - The extracted bitlines are unequal within each pair (BLA 18.97, BLBA 20.99, BLB 22.53, BLBB
        26.77 fF of wiring) and port B's pair is the heavier.
      - medium
-     - Between the ports: port B's timer carries the difference (R7). Within a pair, none: the
-       coupled differential is 3.45-6.86 mV against 20 mV (DR3). Equal links from the access
-       devices and port B's pair beside the amplifiers would remove it.
+     - Between the ports: port B's timer carries the difference (R7). Within a pair: a dummy run
+       at each column's precharge brings the lighter line up to its partner, 2.02 fF on BLA and
+       4.25 fF on BLB (periphery-15). The coupled differential is 3.45-6.86 mV against 20 mV (DR3).
      - coupling bench on the extracted slice (DR3); access bench per port.
    * - L4
      - The input pair's dummies with their gates on VSS stayed in the extracted netlist as devices
@@ -344,10 +344,11 @@ Findings from the repaired cells, the layout script and the benches of the drawn
        229.0 mV at sf_1v62_m20, within 6% of each other at every corner, CI on commit 29da7dd) and
        slice read bench (split_a_mv and split_b_mv, 185.8 / 180.6 mV at ss_1v62_m20 and 214.0 /
        202.5 mV at sf_1v62_m20, within 7% at every corner, same CI), both on the extracted slice at
-       every corner. The window holds for each port's split (its smallest); the largest splits at
-       sf_1v62_m20, 259.6 mV (A) and 266.3 mV (B) in the access bench, lie above 250 mV on each
-       port's lighter line, whose wiring the layout does not balance with its pair's (open,
-       pending as r7_split_largest_sf).
+       every corner. There the window held for each port's smallest split, but the largest at
+       sf_1v62_m20, 259.6 mV (A) and 266.3 mV (B) in the access bench, lay above 250 mV on each
+       port's lighter line. With each pair balanced at the precharge (L3), ``signoff sim`` of both
+       benches at every corner (2026-12-26) put every read in the window at ss and sf: largest
+       246.4 / 241.4 mV at sf, smallest 203.8 / 206.4 mV at ss in the access bench (periphery-15).
    * - R8
      - Records no longer matched the runs: faults miscounted, DR3, DR4, DR12 and R3 figures from
        earlier runs, twelve timer copies where there are four, the rc crossings pending although

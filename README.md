@@ -52,10 +52,11 @@ amplifier (mirrored) and the footer.
 
 Port A's bitlines drop straight into its amplifier on met2; port B's and VGND pass over port A's
 amplifier on met3, which makes port B's pair the heavier (BLA 18.97, BLBA 20.99, BLB 22.53, BLBB
-26.77 fF of extracted wiring), and port B's timer carries the difference. Every port is labelled on
-metal in the top cell. `signoff/slice.toml` signs the slice off alone (DRC in the kit's KLayout
-deck and in Magic's full rules, LVS by Magic and netgen, extraction of capacitance, and the read
-bench on the extracted netlist), and `signoff/dpram.toml` simulates sixteen copies of the
+26.77 fF of extracted wiring). Port B's timer carries the difference between the ports, and a dummy
+run at each column's precharge brings the lighter line of each pair up to its partner. Every port is
+labelled on metal in the top cell. `signoff/slice.toml` signs the slice off alone (DRC in the kit's
+KLayout deck and in Magic's full rules, LVS by Magic and netgen, extraction of capacitance, and the
+read bench on the extracted netlist), and `signoff/dpram.toml` simulates sixteen copies of the
 extracted netlist in every whole-macro bench. The layout's design is in
 `doc/notes/layout-slice.md`, `layout-bitcell.md` and `layout-sense-amp.md`.
 
@@ -130,12 +131,15 @@ The offset bench's nominal pass reads its flip points on a 0.5 mV step, so its f
 same schematic with the old layout's one-gate islands (its sa and sb added) gave 12.5 mV nominal,
 which the one-diffusion quad removed (`doc/notes/column-06`).
 
-The 150-250 mV window at ss and sf holds for each port's split, its smallest over the reads and
-columns, which the access and slice read benches print. The largest splits at sf_1v62_m20 in the
-access bench, 259.6 mV (port A) and 266.3 mV (port B), lie above 250 mV, on each port's lighter
-line: one timer instant serves both lines of a pair, and the drawn pair's lines differ by 2.0 fF
-(A) and 4.3 fF (B) of wiring. Balancing each pair's wiring in the layout would narrow that
-spread; it was not done, and the case stays in `signoff/pending` as `r7_split_largest_sf`.
+In [CI] the 150-250 mV window at ss and sf held for each port's smallest split, but the largest
+splits at sf_1v62_m20 in the access bench, 259.6 mV (port A) and 266.3 mV (port B), lay above
+250 mV on each port's lighter line. One timer instant serves both lines of a pair, and the drawn
+pair's lines differ by 2.0 fF (A) and 4.3 fF (B) of wiring. Each column's precharge now carries
+that difference on the lighter line as a dummy run (periphery-15). After the change, `signoff sim`
+of the access and slice read benches at all five corners (2026-12-26) put every read inside the
+window at ss and sf: the access bench's largest split at sf is 246.4 / 241.4 mV and its smallest at
+ss 203.8 / 206.4 mV (A / B). The power bench then gave 1.4861 mW at tt_1v80_27, 15.9 uW above
+[CI]. The tables above hold the figures of [CI], before the change.
 Retention with both clocks running draws 0.1 nA more than with them stopped; before the clock
 gates the sequencer alone drew 9.88 uA with both clocks running at ff_1v98_70.
 
