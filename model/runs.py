@@ -100,10 +100,21 @@ def cell_deck(header, vdd):
     return "\n".join(d)
 
 
+def column_bitline_caps():
+    """The column's own capacitors on its bitlines (benches/sliceread_dut.sp), on the slice's nets."""
+    out = []
+    for line in open(os.path.join(ROOT, "benches/sliceread_dut.sp")):
+        w = line.split()
+        if len(w) >= 4 and w[0][:1] in "Cc" and any(n in ("BLA0", "BLBA0", "BLB0", "BLBB0") for n in w[1:3]):
+            nets = [n[:-1] if n in ("BLA0", "BLBA0", "BLB0", "BLBB0") else n for n in w[1:3]]
+            out.append(f"{w[0]} {nets[0]} {nets[1]} {w[3]}")
+    return out
+
+
 def bitline_deck(header, netlist, vdd):
     """Capacitance of every bitline pair by the ac currents into its lines: the extracted slice with
-    its column's precharge and write drivers (off), every wordline low, the lines biased as in the
-    cell run for each stored bit."""
+    its column's precharge, write drivers (off) and capacitors, every wordline low, the lines biased
+    as in the cell run for each stored bit."""
     bl = {n: n for n in ("BLA", "BLBA", "BLB", "BLBB")}
     d = ["* error model bitline run", f".include {header}", f".include {netlist}",
          f".include {ROOT}/cells/precharge.sp", f".include {ROOT}/cells/write_driver.sp", "",
@@ -114,6 +125,7 @@ def bitline_deck(header, netlist, vdd):
     for p in PORTS:
         t, c = LINES[p]
         d += [f"XPRE{p} {t} {c} VDD VDD precharge", f"XWD{p} {t} {c} VSS VSS VDD VSS write_driver"]
+    d += column_bitline_caps()
     d += ["", ".control", "set num_threads=1"]
     for bit in (0, 1):
         fall = [LINES[p][bit] for p in PORTS]

@@ -174,6 +174,12 @@ def test_read_list_matches_stimulus_generator():
     assert runs.stop_ns() * 1e-9 > max(e for _, e, _ in reads)
 
 
+def test_column_bitline_caps_on_slice_nets():
+    for line in runs.column_bitline_caps():
+        name, a, b, value = line.split()
+        assert a in ("BLA", "BLBA", "BLB", "BLBB") and not b.endswith("0")
+
+
 def test_bench_fails_without_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(runs.RunError):
