@@ -243,9 +243,9 @@ of the latch as it fires. It is 0.3 to 0.5 mV rms, against an offset sigma of 5.
 
 The plot shows, for each corner and port, the model's split at SAE with the split that it needs,
 and the log10 of the bit-error rate, at 1.62, 1.71, 1.80, 1.89 and 1.98 V (`make shmoo` on commit
-5b6db2a, 2026-12-26; model). The smallest split is 172.5 mV, at ss_1v62_m20 and 1.62 V, where the
-amplifier needs 33.2 mV, so the margin is 139.2 mV. The largest BER over the whole range is 2.2e-200
-(ff_1v98_70, 1.62 V, port B), far below 1e-9. At every point the model's split lies 3.1 to 5.6%
+87044ac, 2026-12-26; model). The smallest split is 174.4 mV, at ss_1v62_m20 and 1.62 V, where the
+amplifier needs 33.2 mV, so the margin is 141.1 mV. The largest BER over the whole range is 9.5e-210
+(ff_1v98_70, 1.62 V, port B), far below 1e-9. At every point the model's split lies 4.2 to 6.1%
 above the split at SAE in a transient of the extracted column. The whole table is in the
 project's shmoo record (wearable-dpram, Shmoo of the error model).
 
