@@ -113,9 +113,13 @@ Review of the plan
    * - DR14
      - The model's C_BL and t_SAE would miss by 40-75%.
      - medium
-     - C_BL from a small-signal run of the schematic column, I_read from a DC sweep, integrated over
-       the simulated wordline.
-     - not built: the error model is pending (error_model, model_agreement).
+     - Each pair's capacitance matrix from ac currents into the extracted slice with its column's
+       precharge, write drivers and balancing runs; I_read(V_WL) from a DC sweep of the bitcell
+       with both wordlines on; the charge integrated over the timer run's wordline to SAE's 50%
+       point (M2, doc/error-model.md).
+     - model bench, row model_agreement at every corner (4.15-6.05% in ``signoff sim`` on commit
+       87044ac, 2026-12-26); ``make shmoo`` (4.2-6.1% at 25 points of supply and corner,
+       doc/shmoo.md).
    * - DR15
      - CI over its time.
      - low
@@ -357,3 +361,44 @@ Findings from the repaired cells, the layout script and the benches of the drawn
      - Every figure in the overview and this table rewritten from the run that it names; the rc
        crossings stated for what they are (``doc/crossings.md``) and taken off the pending list.
      - the runs named in each row.
+
+Review of the error model
+-------------------------
+
+Findings made while the error model was built and compared with the extracted slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The extracted column's transient, on ngspice's default truncation tolerance, read its splits
+       at SAE 8-13% high at tt_1v80_27 (11 time points in the 500 ps around a read): the reference
+       that the model is judged against was wrong by more than the row's 10%.
+     - medium
+     - The model's timer and comparison runs use ``trtol=1``, as the access bench does; they then
+       agree with a 10 ps step limit within 0.3% (model-01). The slice read bench keeps its step,
+       since it judges bits only; its printed splits read about 10% high.
+     - model-01; model bench (row model_agreement).
+   * - M2
+     - The lines of a pair share 6.5-8.6 fF of coupling on about 35-43 fF each. A model on one
+       capacitance a line (Q/C) would read the split about 19% high at tt_1v80_27, since the other
+       line follows the falling one.
+     - medium
+     - The model takes each pair's matrix (ground capacitance of each line and their coupling) and
+       gives split = Q C2 / (C1 C2 + Cc (C1 + C2)).
+     - model bench, row model_agreement at every corner; tests/test_model.py (known answers).
+   * - M3
+     - The sense timing budget's floor of 100 mV at every corner had no row: a timer that fires
+       early passes every row, the access row included, while the split and the margin shrink.
+     - medium
+     - Row sense_split_floor on the model's smallest split at every corner, and the planted fault
+       timer_copies_wide (the timer's read-path copies typed at the pull-down's width), which puts
+       the model's smallest split at about 45 mV at ss_1v62_m20.
+     - row sense_split_floor (174.4-246.4 mV in ``signoff sim`` on commit 87044ac); the fault
+       rerun of the whole sign-off.
