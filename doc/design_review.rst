@@ -117,15 +117,15 @@ Review of the plan
        precharge, write drivers and balancing runs; I_read(V_WL) from a DC sweep of the bitcell
        with both wordlines on; the charge integrated over the timer run's wordline to SAE's 50%
        point (M2, doc/error-model.md).
-     - model bench, row model_agreement at every corner (4.15-6.05% in ``signoff sim`` on commit
-       87044ac, 2026-12-26); ``make shmoo`` (4.2-6.1% at 25 points of supply and corner,
-       doc/shmoo.md).
+     - model bench, row model_agreement at every corner (4.15-6.05% in CI on commit 1d91b20,
+       2026-12-26, and in ``signoff sim`` on 87044ac); ``make shmoo`` (4.2-6.1% at 25 points of
+       supply and corner, doc/shmoo.md).
    * - DR15
      - CI over its time.
      - low
      - Benches cut to their cases (R4 below).
-     - the README records the whole signoff run's cost: 222.4 core-minutes in CI on commit
-       29da7dd (R4 below).
+     - the README records the whole signoff run's cost: 252.9 core-minutes in CI on commit
+       1d91b20, with the error model (R4 below; open as r4_signoff_cost).
 
 Second review of the plan
 -------------------------
@@ -350,8 +350,7 @@ Findings from the repaired cells, the layout script and the benches of the drawn
        202.5 mV at sf_1v62_m20, within 7% at every corner, same CI), both on the extracted slice at
        every corner. There the window held for each port's smallest split, but the largest at
        sf_1v62_m20, 259.6 mV (A) and 266.3 mV (B) in the access bench, lay above 250 mV on each
-       port's lighter line. With each pair balanced at the precharge (L3), ``signoff sim`` of both
-       benches at every corner (2026-12-26) put every read in the window at ss and sf: largest
+       port's lighter line. With each pair balanced at the precharge (L3), CI on commit 1d91b20 put every read in the window at ss and sf: largest
        246.4 / 241.4 mV at sf, smallest 203.8 / 206.4 mV at ss in the access bench (periphery-15).
    * - R8
      - Records no longer matched the runs: faults miscounted, DR3, DR4, DR12 and R3 figures from
@@ -400,5 +399,5 @@ Findings made while the error model was built and compared with the extracted sl
      - Row sense_split_floor on the model's smallest split at every corner, and the planted fault
        timer_copies_wide (the timer's read-path copies typed at the pull-down's width), which puts
        the model's smallest split at about 45 mV at ss_1v62_m20.
-     - row sense_split_floor (174.4-246.4 mV in ``signoff sim`` on commit 87044ac); the fault
-       rerun of the whole sign-off.
+     - row sense_split_floor (174.4-246.4 mV in CI on commit 1d91b20); the fault caught in the
+       same CI.

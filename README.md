@@ -12,12 +12,14 @@ devices, and the power-mode sequencer is SystemVerilog synthesised to sky130_fd_
 The [wearable-dpram datasheet](doc/datasheet.md) gives the SoC integrator the pins, timing, power modes and electrical figures.
 
 The slice is drawn and passes DRC and LVS, and on sixteen extracted slices the whole macro reads
-every bit at every corner and meets every row of the specification that is built. The sign-off's
-verdict is SIGNOFF OPEN, not SIGNOFF PASS, because the error model is not built yet; only SIGNOFF
-PASS is signed off. The design review's findings and their fixes are in `doc/design_review.rst`,
-and the rules that the macro puts on the SoC's clocks, SLEEP and RST_N are in `doc/soc-timing.md`.
-What else is not met or not built yet is listed in `signoff/pending`: the error model and the
-sign-off's cost, among others.
+every bit at every corner and meets every row of the specification. The error model's bitline split
+agrees with the extracted slice within 6.1% at every corner, and its bit-error rate at 1.62 V is
+far below 1e-9. Both sign-off configurations end **SIGNOFF PASS** in the last CI; only SIGNOFF PASS
+is signed off. Two items of the project stay open in `signoff/pending`: the sign-off's cost, which
+is over its 200 core-minutes, and the retention bench's operating point at the three cold
+crossings of the ranges, which CI does not run. The design review's findings and their fixes are
+in `doc/design_review.rst`, and the rules that the macro puts on the SoC's clocks, SLEEP and RST_N
+are in `doc/soc-timing.md`.
 
 ## Block diagram
 ```
@@ -67,102 +69,124 @@ The whole-macro benches (macro, access, holdnm, retention, wake, power) simulate
 the **extracted** slice inside the schematic periphery. The block benches (senseamp, readnm) and the
 sequencer's runs are on the **schematic**, which no layout changes; the sense amplifier's schematic
 carries the drawn junctions and each finger's sa and sb. signoff's table marks the macro rows
-"schematic", because the periphery around the slice is not drawn. No figure comes from the model,
-which is not built. Judged corners are in bold.
+"schematic", because the periphery around the slice is not drawn. The **model** rows come from the
+error model (`model/`, `doc/error-model.md`), whose bench takes the bitline capacitance from the
+extracted slice and compares its split with the extracted column's transient; signoff marks them
+"configured". Judged corners are in bold.
 
 Runs named below:
-- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-26, on commit e9e7007: `time make
-  signoff` ran `signoff/dpram.toml` and `signoff/slice.toml` whole, at five jobs. CI passed.
-  `signoff/dpram.toml` ended **SIGNOFF OPEN**: every row met but the error model's, which is
-  pending. `signoff/slice.toml` ended **SIGNOFF PASS**: DRC with zero errors in both decks, LVS
-  matched, 236.6 fF of extracted wiring, both slice rows met at every corner and the layout fault
-  caught. The CI on commit 29da7dd (2026-12-25), before the offset bench's nominal pass took its
-  finer step, gave the same figures in every row below except offset_nominal_mv.
+- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-26, on commit 1d91b20: `time make
+  signoff` ran `signoff/dpram.toml` and `signoff/slice.toml` whole, at five jobs. CI passed, and
+  both configurations ended **SIGNOFF PASS**: `signoff/dpram.toml` with every row met at every
+  corner and its three faults caught, `signoff/slice.toml` with DRC at zero errors in both decks,
+  LVS matched, the extracted wiring, both slice rows met at every corner and the layout fault
+  caught.
+- **[CI e9e7007]** the CI before it (2026-12-26, commit e9e7007), before each pair was balanced at
+  the precharge and before the error model.
 - **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner, 2026-12-25,
-  on commit 29da7dd, whose circuits, layout and benches other than the offset bench are those of
-  e9e7007.
+  on commit 29da7dd, whose circuits and layout are those of e9e7007.
 
 | Row (specification) | Limit | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
 | function_typical, function: macro.bit_errors, extracted slice | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
 | function_coverage: macro.bits_checked | >= 768 | **1536** | **1536** | **1536** | **1536** | **1536** | [CI] |
-| read_access: access.t_access_ns, extracted slice | <= 5 ns | **1.660** | **2.525** | **1.265** | **2.112** | **2.103** | [CI] |
+| read_access: access.t_access_ns, extracted slice | <= 5 ns | **1.657** | **2.523** | **1.264** | **2.108** | **2.097** | [CI] |
 | sense_offset_sigma: senseamp.offset_mv, sigma of 30, schematic | <= 8 mV | **5.45** | **5.11** | **5.92** | **5.59** | **5.10** | [CI] |
 | read_noise_margin: readnm.rnm_mv, worst of 20, schematic | >= 80 mV | **352** | **370** | **308** | **280** | **366** | [CI] |
 | hold_noise_margin: holdnm.hnm_mv, worst of 20, extracted slice | >= 100 mV | **613** | **546** | **622** | **471** | **546** | [CI] |
 | retention_current: retention.i_ret_na, both clocks at 100 MHz, extracted slice | <= 500 nA (stretch 200) | | | **18.06** | | | [CI] |
-| wakeup: wake.t_wake_ns, extracted slice | <= 50 ns | | **42.10** | | | | [CI] |
-| active_power: power.p_active_mw, extracted slice | <= 1.5 mW | **1.470** | | | | | [CI] |
+| wakeup: wake.t_wake_ns, extracted slice | <= 50 ns | | **42.11** | | | | [CI] |
+| active_power: power.p_active_mw, extracted slice | <= 1.5 mW | **1.486** | | | | | [CI] |
 | slice_function: sliceread.bit_errors, extracted | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
 | slice_coverage: sliceread.bits_checked, extracted | >= 64 | **64** | **64** | **64** | **64** | **64** | [CI] |
-| model_agreement: model.split_error_pct | <= 10 % | not built (pending) | | | | | |
-| model_ber (stretch) | <= 1e-9 | not built (pending) | | | | | |
+| model_agreement: model.split_error_pct, worse port and bit | <= 10 % | **4.94** | **4.35** | **6.05** | **4.15** | **4.86** | [CI], model |
+| model_ber (stretch): model.ber | <= 1e-9 | | **2.4e-233** | | | | [CI], model |
+| sense_split_floor: model.split_min_mv (the sense budget's floor) | >= 100 mV | **219.8** | **174.4** | **246.4** | **204.0** | **181.3** | [CI], model |
 | sequencer_bench: seqbench.failures | 0 | **0** (Icarus, RTL and gates) | | | | | [CI] |
 | sequencer_reset: seqbench.unknown_outputs | 0 | **0** | | | | | [CI] |
 | sequencer_setup_slack / hold_slack | >= 0 ns | **1.111 / 0.090** (slow and fast Liberty, 5% derate) | | | | | [CI] |
 | sequencer_route: seqflow.route_violations | 0 | **0** | | | | | [CI] |
 
-The planted circuit fault (sa_input_pair_narrow, in the sense amplifier's input pair), the planted
-logic fault (seq_sync_not_cleared, in the sequencer's CLKB synchroniser) and the planted layout
-fault (slice_vgnd_via_missing) were each caught in [CI]. The second circuit fault, which must move
-a figure of the model, comes with the error model.
+The four planted faults were each caught in [CI]: sa_input_pair_narrow (the sense amplifier's input
+fingers typed 0.6 um wide, caught by sense_offset_sigma) and timer_copies_wide (the timer's
+read-path copies typed at the pull-down's 1.7 um, which moves the model's split to about 45 mV at
+ss_1v62_m20, caught by sense_split_floor) in the circuits, seq_sync_not_cleared in the sequencer's
+logic (caught by sequencer_bench), and slice_vgnd_via_missing in the layout (caught by LVS).
 
 Figures that no row names, from the same benches:
 
 | Figure | Budget (design review) | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
-| access: split_at_sae_a_mv / _b_mv, each port's smallest, extracted slice | 150-250 at ss, sf; >= 100; ports within 20% | 252.9 / 246.7 | 203.3 / 203.9 | 286.8 / 272.7 | 239.4 / 229.0 | 209.7 / 207.2 | [CI] |
-| access: largest split at SAE, mV, extracted slice | <= 0.4 VDD | 288.2 | 236.3 | 321.0 | 266.3 | 241.4 | [CI] |
-| sliceread: split_a_mv / split_b_mv, extracted | as above | 231.6 / 222.3 | 185.8 / 180.6 | 252.4 / 236.7 | 214.0 / 202.5 | 192.9 / 187.6 | [CI] |
+| access: split_at_sae_a_mv / _b_mv, each port's smallest, extracted slice | 150-250 at ss, sf; >= 100; ports within 20% | 254.6 / 250.2 | 203.8 / 206.4 | 289.3 / 277.5 | 241.1 / 232.7 | 210.8 / 209.5 | [CI] |
+| access: largest split at SAE, mV, extracted slice | 250 at ss, sf; <= 0.4 VDD | 262.0 | 215.7 | 298.3 | 246.4 | 220.5 | [CI] |
+| sliceread: split_a_mv / split_b_mv, extracted, default time step (reads about 10% high, model-01) | as above | 223.7 / 224.2 | 184.2 / 182.6 | 250.7 / 241.9 | 201.3 / 207.0 | 186.3 / 187.6 | [CI] |
+| model: split at SAE, A / B, the smaller bit, model | | 221.6 / 219.8 | 174.4 / 179.3 | 254.9 / 246.4 | 210.3 / 204.0 | 181.3 / 182.3 | [CI] |
+| model: offset sigma / mean of 30 single firings, mV, schematic | | 5.68 / 1.96 | 5.29 / 1.40 | 6.14 / 2.08 | 5.90 / 2.04 | 5.47 / 1.90 | [CI] |
+| model: input-referred noise, uV rms, estimate from .noise | | 388 | 370 | 401 | 344 | 491 | [CI] |
+| model: split needed for 1e-9 / margin, mV | margin > 0 | 36.1 / 183.7 | 33.2 / 141.1 | 39.0 / 207.5 | 37.5 / 166.5 | 34.8 / 146.4 | [CI] |
 | senseamp: mean offset of the 30 samples, mV | | 1.83 | 1.71 | 1.88 | 1.92 | 1.88 | [CI] |
 | senseamp: offset_nominal_mv, no mismatch, 0.5 mV step | at most a third of the sigma | 1.25 | 1.00 | 1.25 | 1.25 | 1.25 | [CI] |
 | retention: i_ret_stopped_na, both clocks stopped low | | | | 17.97 | | | [CI] |
 | retention: i_idle_na, awake, clocks stopped, no access | | | | 10,404 | | | [CI] |
 | retention: VGND / VVDD in retention, mV | VDD - VGND >= 1.25 V | | | 200.7 / 50.3 | | | [CI] |
 | retention: one column, footer off / on (the clamp's worth), nA | | | | 0.820 / 1.402 | | | [CI] |
-| wake: t_wake_a_ns (port A) | | | 32.09 | | | | [CI] |
+| wake: t_wake_a_ns (port A) | | | 32.10 | | | | [CI] |
 | wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.69 | | | | [CI] |
 | wake: i_wake_peak_ma (the header's rush) | 10 mA at ff (DR13) | | 3.80 | 9.19 | | | [CI], [S] at ff |
 | power: bit_errors of 128 | 0 | 0 | 0 | | | | [CI], [S] at ss |
 | power: p_active_mw at other corners | | | 1.164 | | | | [S] |
-| power: VVDD droop, lowest / mean, mV | 50 at ss (DR12) | 46.2 / 5.3 | 35.7 / 6.0 | | | | [CI], [S] at ss |
+| power: VVDD droop, lowest / mean, mV | 50 at ss (DR12) | 46.2 / 5.4 | 35.7 / 6.0 | | | | [CI], [S] at ss |
 | coupling: coupled_diff_mv, extracted slice | <= 20 (DR3) | 6.49 | 5.98 | 6.86 | 3.45 | 5.98 | [S] |
+
+The [S] figures are from before each pair was balanced at the precharge, which adds 2.02 fF to BLA
+and 4.25 fF to BLB of every column.
+
+The error model's split lies 4.2 to 6.1% above the extracted column's transient at every corner,
+and at every point of `make shmoo` (25 points of supply and corner, `doc/shmoo.md`), where its
+smallest split is 174.4 mV and its largest BER 9.5e-210. Its worst case is port B reading a 1
+(BLBB falling). Port A's wordline, which rises in the same cycle, couples into BLBB by about 3 mV on
+the extracted coupling (an estimate, periphery-15), and the model leaves that out. Its offset is
+bisected on single firings from reset, so its sigma lies 0.2 to 0.4 mV above the senseamp bench's
+ramp. Its noise is an estimate from .noise at the amplifier's integration
+operating point, a tenth of the offset sigma. The BER at every corner is far below 1e-9; below
+1e-300 it is printed at that floor and its log10 beside it.
 
 The offset bench's nominal pass reads its flip points on a 0.5 mV step, so its figure lies within
 0.25 mV of the systematic offset, which is under a third of the offset sigma at every corner. The
 same schematic with the old layout's one-gate islands (its sa and sb added) gave 12.5 mV nominal,
 which the one-diffusion quad removed (`doc/notes/column-06`).
 
-In [CI] the 150-250 mV window at ss and sf held for each port's smallest split, but the largest
-splits at sf_1v62_m20 in the access bench, 259.6 mV (port A) and 266.3 mV (port B), lay above
-250 mV on each port's lighter line. One timer instant serves both lines of a pair, and the drawn
-pair's lines differ by 2.0 fF (A) and 4.3 fF (B) of wiring. Each column's precharge now carries
-that difference on the lighter line as a dummy run (periphery-15). After the change, `signoff sim`
-of the access and slice read benches at all five corners (2026-12-26) put every read inside the
-window at ss and sf: the access bench's largest split at sf is 246.4 / 241.4 mV and its smallest at
-ss 203.8 / 206.4 mV (A / B). The power bench then gave 1.4861 mW at tt_1v80_27, 15.9 uW above
-[CI]. The tables above hold the figures of [CI], before the change.
+In [CI e9e7007] the 150-250 mV window at ss and sf held for each port's smallest split, but the
+largest splits at sf_1v62_m20 in the access bench, 259.6 mV (port A) and 266.3 mV (port B), lay
+above 250 mV on each port's lighter line. One timer instant serves both lines of a pair, and the
+drawn pair's lines differ by 2.0 fF (A) and 4.3 fF (B) of wiring. Each column's precharge now
+carries that difference on the lighter line as a dummy run (periphery-15), and in [CI] every read's
+split at ss and sf lies in the window: largest 246.4 mV at sf, smallest 203.8 mV at ss. The active
+power rose by 15.9 uW to 1.486 mW at tt_1v80_27, 14 uW under its limit.
 Retention with both clocks running draws 0.1 nA more than with them stopped; before the clock
 gates the sequencer alone drew 9.88 uA with both clocks running at ff_1v98_70.
 
 The figures at the crossings of the specification's ranges in `doc/crossings.md` are from the
 schematic of an earlier design; `make crossings` was not run on the extracted slice. The
-retention bench at the three cold crossings still gets no operating point (`signoff/pending`).
+retention bench at the three cold crossings still gets no operating point (`signoff/pending`);
+at ff_1v98_70 and -20 C it does, after about 20 minutes of gmin stepping (the datasheet's
+retention sweep).
 
 ## Sign-off cost
 | Run | Wall time | CPU, user plus sys | Limit |
 |---|---|---|---|
-| `time make signoff` in [CI], five jobs, eight cores, both configurations | 52.0 min (3,123 s) | 222.7 core-minutes (13,200.2 s user, 159.7 s sys) | 200 core-minutes |
-| the same in the CI on commit 29da7dd | 51.8 min (3,110 s) | 222.4 core-minutes (13,191.8 s user, 155.2 s sys) | 200 core-minutes |
+| `time make signoff` in [CI], five jobs, eight cores, both configurations | 62.0 min (3,720 s) | 252.9 core-minutes (14,892.0 s user, 281.8 s sys) | 200 core-minutes |
+| the same in [CI e9e7007], before the error model | 52.0 min (3,123 s) | 222.7 core-minutes (13,200.2 s user, 159.7 s sys) | 200 core-minutes |
 | the same in the CI before the clock gates (commit e2c001a) | 77.3 min (4,640 s) | 344.0 core-minutes | 200 core-minutes |
 
-The sign-off is 11% over its 200 core-minutes. The five macro runs dominate it, at 24 to 30 minutes
-each in [CI] (38 to 50 in the CI before the clock gates, whose drop was not traced), and the slice's
-configuration took about 6 minutes of wall time. Five jobs run the macro bench's five corners
-together in 21 of the machine's 23 GiB. The attempts and what is left are in
-`doc/notes/benches-07-macro-cost.md`, and the row stays open as `r4_signoff_cost` in
-`signoff/pending`. On a 2-core machine the same CPU would take about 111 minutes for the sign-off
-alone, against CI's 120.
+The sign-off is 26% over its 200 core-minutes. The five macro runs dominate it, at 24 to 30 minutes
+each. The model bench took 2.4 to 3.0 minutes a corner (13.5 minutes at five corners),
+and its fault reruns it at every corner; the three faults' reruns took 13.0 minutes of wall time. During
+[CI] three retention runs of another worktree shared the machine for most of the hour, which the
+CPU figure includes. Five jobs run the macro bench's five corners together in 22 of the machine's
+23 GiB. The attempts and what is left are in `doc/notes/benches-07-macro-cost.md`, and the row
+stays open as `r4_signoff_cost` in `signoff/pending`. On a 2-core machine the same CPU would take
+about 126 minutes for the sign-off alone, over CI's 120.
 
 ## Set-up and use
 Two commands set up a fresh machine (Debian, with ngspice 45, Yosys, Icarus Verilog, the OpenROAD
@@ -179,11 +203,12 @@ configuration in `signoff/`), and prints `signoff/pending`. Other targets:
     make sim CORNER=ss_1v62_m20   # the macro bench at another corner
     make mc BENCH=senseamp        # the fixed-seed mismatch run (30 samples) of the sense amplifier
     make bench BENCH=access CORNER=ff_1v98_70
-    make signoff                  # what CI runs; about 52 minutes at five jobs on eight cores
+    make signoff                  # what CI runs; about 62 minutes at five jobs on eight cores
     make -k crossings JOBS=4 MACRO_JOBS=4   # every block's bench at the crossings (doc/crossings.md)
     make layout                   # draw the slice: build/layout/dpram_slice.gds and its picture
     make lvs                      # the slice's sign-off: DRC, LVS, extraction, the read bench on it
-    make shmoo                    # not built yet: it says so and fails
+    make shmoo                    # the error model's BER and margin over supply and corner (doc/shmoo.md)
+    make plots                    # the datasheet's plots and table from the run folders
 
 ## Sign-off
 The project needs `signoff`, the sign-off tool installed on its machines (`signoff help`). It runs
@@ -211,6 +236,11 @@ for what `signoff` checks.
 - `signoff/`: the configurations (`dpram.toml` for the macro, `slice.toml` for the drawn slice), the
   locked-limits copies and the pending list.
   `signoff/crossings/` holds the crossings' corners. `tests/faults/` holds the planted faults.
+- `model/`: the read error model. `equations.py` holds its equations, `runs.py` writes and reads
+  its block runs, `bench.py` is the model bench that signoff runs, and `shmoo.py` tabulates `make
+  shmoo`. Its method is in `doc/error-model.md` and its tests in `tests/test_model.py`.
+- `doc/datasheet.md`: the datasheet for the SoC integrator, with its plots in `doc/plots/`, made by
+  `doc/plots/make_plots.py`.
 - `doc/design_review.rst`: each finding of the design reviews, its fix and what covers it.
   `doc/soc-timing.md`: the rules for the SoC's clocks, SLEEP, RST_N and the port inputs.
   `doc/crossings.md`: the figures at the crossings. `doc/notes/`: one note a block on its design,

@@ -13,7 +13,7 @@ section Block diagram).
 Every figure in this datasheet comes from simulation in ngspice on the kit's models, and each names
 its run. The array's column (the slice) is drawn and passes DRC and LVS, and the whole-macro benches
 simulate sixteen copies of its extracted netlist inside the schematic periphery, which is not drawn.
-The error model is not built yet, so its figures are pending.
+The error model's figures say so, and its method is in the project's error model description (wearable-dpram, Read error model).
 
 <img src="plots/slice_layout.png" alt="The drawn slice: bitcell column at the top, port A's and port B's sense amplifiers, footer at the foot" width="150" align="right">
 
@@ -61,7 +61,7 @@ power at tt_1v80_27) is judged there only.
 | Clock-to-output access, t_access | 1.265-2.525 ns | access bench, from the clock's rise through VDD/2 to the last DOUT bit through VDD/2, with each DOUT loaded by a sky130_fd_sc_hd__buf_2 and 10 fF (electrical characteristics) |
 | SLEEP change after CLKA's rise | 0.3 ns to 3.0 ns | SLEEP must change only while CLKA is high |
 | RST_N pulse | at least 2 ns | asynchronous |
-| READY_A, ASLEEP valid before the next CLKA edge | 2 ns | the sequencer's place-and-route timing at the slow and fast Liberty corners with a 5% derate (setup slack 1.111 ns, CI, commit e9e7007) |
+| READY_A, ASLEEP valid before the next CLKA edge | 2 ns | the sequencer's place-and-route timing at the slow and fast Liberty corners with a 5% derate (setup slack 1.111 ns, CI, commit 1d91b20) |
 | READY_B | rises in the CLKB domain, falls at e0 in the CLKA domain | synchronise READY_B before you use its fall |
 
 ## Reads and writes
@@ -104,7 +104,7 @@ delays, which no sign-off bench measures.
 ### Retention
 Retention holds while ASLEEP is high. You may stop CLKA and CLKB or leave them running, because
 always-on gates hold every clock inside the macro. At ff_1v98_70 the macro draws 18.06 nA with
-both clocks at 100 MHz and 17.97 nA with both stopped (CI, commit e9e7007). The array's virtual
+both clocks at 100 MHz and 17.97 nA with both stopped (CI, commit 1d91b20). The array's virtual
 ground then sits at 200.7 mV and VVDD at 50.3 mV. The retention bench holds every port input low,
 and no run measured the current with the port inputs switching.
 
@@ -131,10 +131,10 @@ commit 58431d9). The run at 70 C gives the CI figures to the last digit.
 | | VVDD reaches 95% of VDD | 11.1 ns |
 | w0 + 1 | Port A released, READY_A rises | 20.4 ns |
 | second CLKB edge after the wake flag reaches the synchroniser | Port B released, READY_B rises | 22.9-30.3 ns over four CLKB phases |
-| first access on each port | Port A's first word correct on DOUTA | 32.09 ns |
-| | Port B's first word correct on DOUTB | 42.10 ns, the latest of the four phases (limit 50 ns) |
+| first access on each port | Port A's first word correct on DOUTA | 32.10 ns |
+| | Port B's first word correct on DOUTB | 42.11 ns, the latest of the four phases (limit 50 ns) |
 
-The times are from the wake bench at ss_1v62_m20 (CI, commit e9e7007). It starts from the
+The times are from the wake bench at ss_1v62_m20 (CI, commit 1d91b20). It starts from the
 retention state with VVDD and the bitlines at 0, lowers SLEEP 0.3 ns after a CLKA edge, and repeats
 the wake with CLKB moved 0, 2.5, 5 and 7.5 ns against CLKA. Both ports ask for a read at every
 edge from w0 on, and the first one accepted is at the edge after each port's READY rises. The
@@ -168,7 +168,7 @@ rises, or at the third if RST_N rises within a flop's recovery time of a CLKA ed
 give those edges. It then stays in retention while SLEEP is high. With SLEEP low it wakes by the
 ordinary wake, with the next edge as w0. Every run of the macro bench starts in reset with a word
 preset in every row, and pulses RST_N low for 3 ns in retention before its second wake. Every word
-read back correctly after both wakes at all five corners (CI, commit e9e7007).
+read back correctly after both wakes at all five corners (CI, commit 1d91b20).
 
 ## Electrical characteristics
 Min and max are taken over the five corners, with the corner in parentheses, and typ is at
@@ -183,38 +183,40 @@ slice's area is signoff's measure of the drawn layout.
 
 | Figure | Condition | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Bits read wrong, whole macro | macro bench: write, read, sleep, wake, read back | 0 (all corners) | 0 | 0 (all corners) | bits | ≤ 0 | schematic | CI, commit e9e7007 |
-| Bits checked, whole macro | the same run | 1536 (all corners) | 1536 | 1536 (all corners) | bits | ≥ 768 | schematic | CI, commit e9e7007 |
-| Read access time | CLK rise to the last DOUT bit through VDD/2, both ports | 1.265 (ff) | 1.660 | 2.525 (ss) | ns | ≤ 5 | schematic | CI, commit e9e7007 |
-| Split at SAE, port A, smallest | access bench, over reads and columns | 203.3 (ss) | 252.9 | 286.8 (ff) | mV | – | schematic | CI, commit e9e7007 |
-| Split at SAE, port B, smallest | access bench, over reads and columns | 203.9 (ss) | 246.7 | 272.7 (ff) | mV | – | schematic | CI, commit e9e7007 |
-| Split at SAE, largest | access bench, both ports | 236.3 (ss) | 288.2 | 321.0 (ff) | mV | – | schematic | CI, commit e9e7007 |
-| Sense amplifier offset, sigma | 30 mismatch samples, fixed seed | 5.10 (fs) | 5.45 | 5.92 (ff) | mV | ≤ 8 | schematic | CI, commit e9e7007 |
-| Read noise margin | both wordlines of a row open, worst of 20 samples | 280 (sf) | 352 | 370 (ss) | mV | ≥ 80 | schematic | CI, commit e9e7007 |
-| Hold noise margin in retention | clamp engaged, worst of 20 samples | 471 (sf) | 613 | 622 (ff) | mV | ≥ 100 | schematic | CI, commit e9e7007 |
-| Retention current | SLEEP and RST_N high, both clocks at 100 MHz, at ff_1v98_70 | – | – | 18.06 | nA | ≤ 500 (stretch 200) at ff | schematic | CI, commit e9e7007 |
-| Retention current, clocks stopped | both clocks stopped low, at ff_1v98_70 | – | – | 17.97 | nA | – | schematic | CI, commit e9e7007 |
-| Array virtual ground in retention | VGND against VSS, at ff_1v98_70 | – | – | 200.7 | mV | – | schematic | CI, commit e9e7007 |
-| Idle current, awake | clocks stopped, no access, at ff_1v98_70 | – | – | 10.40 | uA | – | schematic | CI, commit e9e7007 |
-| Wake time, SLEEP fall to the later port's first correct read | worst of four CLKB phases | 40.94 (ff) | 41.31 | 42.10 (ss) | ns | ≤ 50 at ss | schematic | CI, commit e9e7007 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
-| Wake time, port A | SLEEP fall to port A's first correct read | 30.92 (ff) | 31.33 | 32.09 (ss) | ns | – | schematic | CI, commit e9e7007 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
-| VVDD at READY's rise | lowest of both ports and four phases, % of VDD | 99.65 (fs) | 99.73 | 99.73 (tt) | % | – | schematic | CI, commit e9e7007 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
-| Header rush current | peak supply current from SLEEP's fall to the first READY | 3.80 (ss) | 6.78 | 9.19 (ff) | mA | – | schematic | CI, commit e9e7007 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
-| Active power | A writes and B reads random data, both at 100 MHz | 1.130 (sf) | 1.470 | 1.868 (ff) | mW | ≤ 1.5 at tt | schematic | CI, commit e9e7007 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
-| VVDD droop, lowest point | same traffic, VDD less the lowest VVDD | 35.4 (sf) | 46.2 | 57.4 (ff) | mV | – | schematic | CI, commit e9e7007 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
-| VVDD droop, mean | same traffic, VDD less the mean VVDD | 5.3 (ff) | 5.3 | 6.0 (ss) | mV | – | schematic | CI, commit e9e7007 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
-| Slice area | one drawn column, of which the macro holds 16 (periphery not drawn) | – | 1041.9 | – | um2 | – | drawn | CI, commit e9e7007 |
-| Model: split at SAE against the extracted slice | worst port | pending (model) | pending (model) | pending (model) | % | ≤ 10 | model | – |
-| Model: bit-error rate | 1.62 V, slow corner | pending (model) | pending (model) | pending (model) | – | ≤ 1e-09 at ss | model | – |
+| Bits read wrong, whole macro | macro bench: write, read, sleep, wake, read back | 0 (all corners) | 0 | 0 (all corners) | bits | ≤ 0 | schematic | CI, commit 1d91b20 |
+| Bits checked, whole macro | the same run | 1536 (all corners) | 1536 | 1536 (all corners) | bits | ≥ 768 | schematic | CI, commit 1d91b20 |
+| Read access time | CLK rise to the last DOUT bit through VDD/2, both ports | 1.264 (ff) | 1.657 | 2.523 (ss) | ns | ≤ 5 | schematic | CI, commit 1d91b20 |
+| Split at SAE, port A, smallest | access bench, over reads and columns | 203.8 (ss) | 254.6 | 289.3 (ff) | mV | – | schematic | CI, commit 1d91b20 |
+| Split at SAE, port B, smallest | access bench, over reads and columns | 206.4 (ss) | 250.2 | 277.5 (ff) | mV | – | schematic | CI, commit 1d91b20 |
+| Split at SAE, largest | access bench, both ports | 215.7 (ss) | 262.0 | 298.3 (ff) | mV | – | schematic | CI, commit 1d91b20 |
+| Sense amplifier offset, sigma | 30 mismatch samples, fixed seed | 5.10 (fs) | 5.45 | 5.92 (ff) | mV | ≤ 8 | schematic | CI, commit 1d91b20 |
+| Read noise margin | both wordlines of a row open, worst of 20 samples | 280 (sf) | 352 | 370 (ss) | mV | ≥ 80 | schematic | CI, commit 1d91b20 |
+| Hold noise margin in retention | clamp engaged, worst of 20 samples | 471 (sf) | 613 | 622 (ff) | mV | ≥ 100 | schematic | CI, commit 1d91b20 |
+| Retention current | SLEEP and RST_N high, both clocks at 100 MHz, at ff_1v98_70 | – | – | 18.06 | nA | ≤ 500 (stretch 200) at ff | schematic | CI, commit 1d91b20 |
+| Retention current, clocks stopped | both clocks stopped low, at ff_1v98_70 | – | – | 17.97 | nA | – | schematic | CI, commit 1d91b20 |
+| Array virtual ground in retention | VGND against VSS, at ff_1v98_70 | – | – | 200.7 | mV | – | schematic | CI, commit 1d91b20 |
+| Idle current, awake | clocks stopped, no access, at ff_1v98_70 | – | – | 10.40 | uA | – | schematic | CI, commit 1d91b20 |
+| Wake time, SLEEP fall to the later port's first correct read | worst of four CLKB phases | 40.94 (ff) | 41.31 | 42.11 (ss) | ns | ≤ 50 at ss | schematic | CI, commit 1d91b20 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
+| Wake time, port A | SLEEP fall to port A's first correct read | 30.92 (ff) | 31.33 | 32.09 (ss) | ns | – | schematic | CI, commit 1d91b20 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
+| VVDD at READY's rise | lowest of both ports and four phases, % of VDD | 99.65 (fs) | 99.73 | 99.73 (tt) | % | – | schematic | CI, commit 1d91b20 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
+| Header rush current | peak supply current from SLEEP's fall to the first READY | 3.80 (ss) | 6.78 | 9.19 (ff) | mA | – | schematic | CI, commit 1d91b20 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
+| Active power | A writes and B reads random data, both at 100 MHz | 1.130 (sf) | 1.486 | 1.868 (ff) | mW | ≤ 1.5 at tt | schematic | CI, commit 1d91b20 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
+| VVDD droop, lowest point | same traffic, VDD less the lowest VVDD | 35.4 (sf) | 46.2 | 57.4 (ff) | mV | – | schematic | CI, commit 1d91b20 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
+| VVDD droop, mean | same traffic, VDD less the mean VVDD | 5.3 (ff) | 5.4 | 6.0 (ss) | mV | – | schematic | CI, commit 1d91b20 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
+| Slice area | one drawn column, of which the macro holds 16 (periphery not drawn) | – | 1041.9 | – | um2 | – | drawn | CI, commit 1d91b20 |
+| Model: split at SAE against the extracted slice | worst port | 4.15 (sf) | 4.94 | 6.05 (ff) | % | ≤ 10 | configured | CI, commit 1d91b20 |
+| Model: bit-error rate | 1.62 V, slow corner, at ss_1v62_m20 | – | – | 2.36e-233 | – | ≤ 1e-09 at ss | configured | CI, commit 1d91b20 |
 
 The limit of a row that the specification sets at one corner holds there only. Active power, for
-example, is 1.470 mW at tt_1v80_27 against its limit of 1.5 mW, and 1.868 mW at ff_1v98_70.
+example, is 1.486 mW at tt_1v80_27 against its limit of 1.5 mW, and 1.868 mW at ff_1v98_70.
 
 Runs named in the table:
-- **CI, commit e9e7007**: the sign-off's last full run (`signoff run` on both configurations) in CI
-  on 2026-12-26, on commit e9e7007, whose circuits, layout and benches are those of this datasheet.
+- **CI, commit 1d91b20**: the sign-off's last full run (`signoff run` on both configurations) in CI
+  on 2026-12-26, on commit 1d91b20, whose circuits, layout and benches are those of this datasheet.
+  Both configurations ended SIGNOFF PASS.
 - **signoff sim, commit 58431d9**: `signoff sim signoff/dpram.toml BENCH --corner CORNER` on
-  2026-12-26, on commit 58431d9, whose circuits, layout and benches are those of e9e7007. It ran
+  2026-12-26, on commit 58431d9, before each column's lighter bitline carried its pair's extra
+  wiring (2.02 and 4.25 fF), which raised the active power at tt_1v80_27 by 1.1%. It ran
   the wake bench at tt_1v80_27, ff_1v98_70, sf_1v62_m20 and fs_1v62_70, the power bench at
   ss_1v62_m20, ff_1v98_70, sf_1v62_m20 and fs_1v62_70, and the retention bench at ff_1v98_70 at
   -20, 0, 27, 50 and 70 C.
@@ -225,8 +227,8 @@ The table was printed by the plot script's `table` command from the values.csv o
 ## Bit-error rate and read margin
 The read margin is the bitline split at the moment the sense amplifier fires (SAE) against what
 the amplifier needs to decide correctly. On the transistors, each port's smallest split at SAE
-over all reads and columns is at least 39.8 times the amplifier's offset sigma at the same corner
-(203.3 mV against 5.11 mV at ss_1v62_m20, CI, commit e9e7007). That ratio leaves out noise.
+over all reads and columns is at least 39.9 times the amplifier's offset sigma at the same corner
+(203.8 mV against 5.11 mV at ss_1v62_m20, CI, commit 1d91b20). That ratio leaves out noise.
 
 The error model gives each port's split at SAE from the cell's read current integrated over the
 wordline's rise up to SAE, over the bitline pair's capacitance with the coupling between its two
@@ -256,6 +258,3 @@ project's shmoo record (wearable-dpram, Shmoo of the error model).
 - The crossings of the specification's ranges (for example slow and cold at 1.98 V) were run on
   the schematic of an earlier design only, not on the extracted slice. The retention bench gets no
   operating point at the three crossings at -20 C.
-- The largest split at SAE at sf_1v62_m20 (259.6 mV on port A, 266.3 mV on port B, CI, commit
-  e9e7007) lies above the design's 150-250 mV window on each port's lighter bitline, while each
-  port's smallest split is within it.

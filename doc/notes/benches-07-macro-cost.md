@@ -116,3 +116,14 @@ sign-off alone, against CI's 120.
 The CI on commit e9e7007 (2026-12-26), which changed only the offset bench's nominal ramp, took 52.0
 minutes of wall time and 222.7 core-minutes (13,200.2 s user, 159.7 s sys), the macro runs 24 to
 30 minutes each.
+
+The CI on commit 1d91b20 (2026-12-26), which added the error model's bench and its fault
+(timer_copies_wide) and balanced each pair at the precharge, took 62.0 minutes of wall time and
+252.9 core-minutes (14,892.0 s user, 281.8 s sys), with three retention runs of another worktree on
+the machine for most of the hour. From the run folders' file times the macro runs took 24.2 to 30.3
+minutes each, the model bench 2.4 to 3.0 minutes a corner (13.5 in all) and the slice read bench
+20.8 minutes at five corners. The model's stimulus was cut from ten cycles to six before it landed
+(3.4 to 2.3 minutes a corner at tt_1v80_27 and ss_1v62_m20, signoff sim), since its fault reruns it
+at every corner. On a 2-core machine the sign-off alone would now take about 126 minutes, over CI's
+120; the row stays open.
+
