@@ -91,6 +91,23 @@ Each run ends by count and fails, as a check that cannot run must. What is left 
 point itself at -20 C, where only leakage holds VVDD and VGND (DR9); the windows after it are not
 reached there.
 
+Three more attempts and a diagnostic run followed on 2026-12-26, one crossing at a time, in another
+worktree through scratch configurations (not committed) that include `signoff/crossings/dpram_crossings.toml` and
+name a scratch copy of the deck. CPU is user plus sys of `signoff sim`:
+
+| Attempt | Why | Result | CPU, run folder |
+|---|---|---|---|
+| 3: ngspice's transient operating point alone (`optran 0 0 0`, 10 s in steps up to 0.2 s) | a pseudo-transient passes the states that stop the homotopies | x4: failed at its first time point (timestep too small). x1: finished at VVDD 634 mV and VGND 330 mV, but every cell came out storing the same value (ngspice starts the devices' charges from zero, so the `.ic` pattern is lost) and the supply charge integrator ran up to 7.8e11 V: no figure | 1.2 min `opt_x4`, 4.2 min `opt_x1` |
+| 4: one node of each port latch held at 0 by `.ic` (78 nodes) | in the x1 run of attempt 3 those latches hold either value at VVDD 634 mV, and nothing sets them | x1: gmin stepping in ten fixed steps failed, and so did plain Newton from nodesets of VVDD (634 mV) and VGND (330 mV) followed by the same ten steps; dynamic gmin stepping failed after 8.5 min and was stopped by hand | 5.6 min `ics3_x1`, 7.6 min `icns_x1` |
+| diagnosis: as 4, with VVDD and VGND held by `.ic` at 634 and 330 mV | which part stops the homotopy | x1: dynamic gmin stepping converged; VVDD then drifted down (C dV/dt 0.28 nA against 5.4 nA): no figure | 6.7 min `ichold_x1` |
+| 5: VVDD and VGND held through switches; secant steps on the holds at stops every 150 ns of the transient, opened before the stopped window | one operating point instead of one a step | x1: failed, since at -20 C the periphery's nodes follow a step of VVDD over microseconds and the holds' currents never settled between stops. The 78 latches held by `.ic` moved VVDD at ff_1v98_70 to 19.8 mV (no figure there), so they were dropped | 10.9 min `retx1` |
+
+A sixth attempt took the holds of attempt 5 to one operating point a secant step, opened 1 ps after
+time 0, in a changed deck. Its runs at the cold crossings were still going when this record was
+written, and the changed deck is not part of the committed bench. The rail holds are switches on
+VVDD and VGND inside the bench, so a deck that keeps them must show that they are open, and carry
+no current, before any window is measured.
+
 ## Cost
 CPU time is `time` around `signoff sim signoff/dpram.toml BENCH --corner CORNER` (user and system),
 2026-12-24, with other workers' ngspice runs on the machine. Two runs of the same wake deck at
