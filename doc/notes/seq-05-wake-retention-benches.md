@@ -91,9 +91,10 @@ Each run ends by count and fails, as a check that cannot run must. What is left 
 point itself at -20 C, where only leakage holds VVDD and VGND (DR9); the windows after it are not
 reached there.
 
-Three more attempts and a diagnostic run followed on 2026-12-26, one crossing at a time, in another
-worktree through scratch configurations (not committed) that include `signoff/crossings/dpram_crossings.toml` and
-name a scratch copy of the deck. CPU is user plus sys of `signoff sim`:
+Three more attempts and a diagnostic run followed on 2026-12-26, one crossing at a time, in
+another worktree through scratch configurations (not committed) that include
+`signoff/crossings/dpram_crossings.toml` and name a scratch copy of the deck. CPU is user plus sys
+of `signoff sim`:
 
 | Attempt | Why | Result | CPU, run folder |
 |---|---|---|---|
