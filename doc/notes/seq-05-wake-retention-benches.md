@@ -103,11 +103,15 @@ of `signoff sim`:
 | diagnosis: as 4, with VVDD and VGND held by `.ic` at 634 and 330 mV | which part stops the homotopy | x1: dynamic gmin stepping converged; VVDD then drifted down (C dV/dt 0.28 nA against 5.4 nA): no figure | 6.7 min `ichold_x1` |
 | 5: VVDD and VGND held through switches; secant steps on the holds at stops every 150 ns of the transient, opened before the stopped window | one operating point instead of one a step | x1: failed, since at -20 C the periphery's nodes follow a step of VVDD over microseconds and the holds' currents never settled between stops. The 78 latches held by `.ic` moved VVDD at ff_1v98_70 to 19.8 mV (no figure there), so they were dropped | 10.9 min `retx1` |
 
-A sixth attempt took the holds of attempt 5 to one operating point a secant step, opened 1 ps after
-time 0, in a changed deck. Its runs at the cold crossings were still going when this record was
-written, and the changed deck is not part of the committed bench. The rail holds are switches on
-VVDD and VGND inside the bench, so a deck that keeps them must show that they are open, and carry
-no current, before any window is measured.
+A sixth attempt took one operating point a secant step: VVDD and VGND held through switches, 78
+port latch nodes tied to 0 by `.ic`, each hold moved until it carried under 5 pA (at most eight
+operating points), and the holds opened 1 ps after time 0. It gave figures at all three crossings
+(i_ret_na 5.474, 5.556 and 3.677 nA at x1, x4 and x5, after 4, 5 and 4 operating points, 30 to 36
+CPU-minutes each), and 18.060 nA at ff_1v98_70 against 18.062 nA. That deck is on the branch
+`retcold` and is not in the committed bench: it came after the last CI, and it still needs a review
+of its switches on VVDD and VGND, which are ideal elements inside the bench, of the latch states that
+it chooses, and of its reliance on dynamic gmin stepping, whose length has no count bound. Some of
+its diagnostic runs used that unbounded stepping and were stopped by hand after 6 to 23 minutes.
 
 ## Cost
 CPU time is `time` around `signoff sim signoff/dpram.toml BENCH --corner CORNER` (user and system),
