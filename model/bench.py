@@ -105,12 +105,12 @@ def main():
 
     # sense amplifier: noise estimate and offset samples
     noise = runs.parse_noise(run("noise", runs.noise_deck(header, vdd, vcm)))
+    if samples < 2:
+        raise runs.RunError("at least two offset samples are needed for a sigma")
     offsets = []
     for seed in range(1, samples + 1):
         hdr = runs.mismatch_header(header, workdir, seed)
         offsets.append(runs.parse_offset(run(f"offset_{seed}", runs.offset_deck(hdr, stdcells, vdd, vcm)), vdd))
-    if samples < 2:
-        raise runs.RunError("at least two offset samples are needed for a sigma")
     mu, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
 
     # margins and error rates, worst port and bit

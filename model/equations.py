@@ -58,23 +58,24 @@ def sense_need(offset_mean, offset_sigma, noise_rms, z=Z_TARGET):
     return abs(offset_mean) + z * np.hypot(offset_sigma, noise_rms)
 
 
-def bit_error_rate(split, offset_mean, offset_sigma, noise_rms):
-    """Probability that a read decides wrong, on the bit whose polarity the mean offset opposes:
-    Q((split - |mean|) / sqrt(sigma^2 + noise^2))."""
+def _z(split, offset_mean, offset_sigma, noise_rms):
+    """(split - |mean|) / sqrt(sigma^2 + noise^2), the read's distance from a wrong decision."""
     _finite("read", split, offset_mean, offset_sigma, noise_rms)
     sigma = np.hypot(offset_sigma, noise_rms)
     if sigma <= 0:
         raise ModelError("total sigma must be positive")
-    return float(norm.sf((split - abs(offset_mean)) / sigma))
+    return (split - abs(offset_mean)) / sigma
+
+
+def bit_error_rate(split, offset_mean, offset_sigma, noise_rms):
+    """Probability that a read decides wrong, on the bit whose polarity the mean offset opposes:
+    Q((split - |mean|) / sqrt(sigma^2 + noise^2))."""
+    return float(norm.sf(_z(split, offset_mean, offset_sigma, noise_rms)))
 
 
 def ber_log10(split, offset_mean, offset_sigma, noise_rms):
     """log10 of bit_error_rate, exact where the rate itself underflows."""
-    _finite("read", split, offset_mean, offset_sigma, noise_rms)
-    sigma = np.hypot(offset_sigma, noise_rms)
-    if sigma <= 0:
-        raise ModelError("total sigma must be positive")
-    return float(norm.logsf((split - abs(offset_mean)) / sigma) / np.log(10))
+    return float(norm.logsf(_z(split, offset_mean, offset_sigma, noise_rms)) / np.log(10))
 
 
 def split_error_pct(model, transient):
