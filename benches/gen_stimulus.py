@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 from stimulus import (Program, N, expected_reads, sources, cell_ic, write_strobes, pwl,  # noqa: E402
-                      PERIOD, STROBE, LAUNCH)
+                      we_delay_control, PERIOD, STROBE, LAUNCH)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CB = [0x5555 if r % 2 == 0 else 0xAAAA for r in range(N)]
@@ -67,6 +67,7 @@ def macro_program():
     offsets[37 + COLLIDE_B[0]] = -0.3
     offsets[37 + COLLIDE_B[1]] = 0.3
     p = Program(MACRO_CYCLES, offsets, clkb_stopped=range(e0 - 2, w0 + 1))
+    p.we_at_pins = True
 
     # read the preset on both ports after the first wake
     for r in range(N):
@@ -232,6 +233,10 @@ def stim_file(path, title, prog, preset, strobes):
             f.write(f"* {len(strobes)} checked reads, {16 * len(strobes)} bits\n")
         f.write(f"* cycles: {prog.cycles}; the deck stops at {stop:.0f} ns\n")
         f.write("\n".join(sources(prog)) + "\n")
+        if prog.we_at_pins:
+            f.write("* WE falls LAUNCH after its clock at the pins: its source leads by its buffer's skew to the\n"
+                    "* clock's at -20 C, and is delayed at warmer corners, where that skew is smaller\n")
+            f.write("\n".join(we_delay_control()) + "\n")
         f.write("* stored pattern at the start (the macro starts in retention)\n")
         f.write("\n".join(cell_ic(preset)) + "\n")
 

@@ -6,6 +6,13 @@ LAUNCH = 0.3      # ns after the edge
 EDGE = 0.1        # ns, input rise and fall
 STROBE = 8.0      # ns after a read's clock edge
 
+# A bench that times WE's fall at the pins drives its clocks through buf_2, as the hold bench does,
+# and starts WE's fall earlier than LAUNCH by WE's buffer delay less the clock's at -20 C (inhold's
+# calibration, ss_1v62_m20); at 27 and 70 C, where that skew is smaller, the deck delays WE's
+# sources by WE_TD (periphery-16).
+WE_FALL_LEAD = 0.048                               # ns
+WE_TD = ((0.0, 0.028e-9), (50.0, 0.039e-9))        # (above this temperature in C, delay in s)
+
 
 class ProgramError(ValueError):
     pass
@@ -21,6 +28,7 @@ class Program:
         self.rst_release_ns = 5.0
         self.rst_pulses = []                   # (t_low_ns, t_high_ns)
         self.sleep_initial = 0
+        self.we_at_pins = False                # WE falls LAUNCH after its clock at the pins, clocks on buf_2
 
     def edge(self, port, k):
         t = PERIOD * (k + 1)
@@ -34,8 +42,9 @@ class Program:
         self.ops.append((port, k, "r" if check else "r-", row, None))
 
 
-def pwl(name, changes, initial, shift=None):
-    """A PWL source from [(t_ns, level)]; with shift (a .param), every time but 0 is t + shift."""
+def pwl(name, changes, initial, shift=None, lead=None):
+    """A PWL source from [(t_ns, level)]; with shift (a .param), every time but 0 is t + shift, and
+    with lead ({level: ns}), a change to a level starts that much earlier."""
     # keep the last of several changes at one instant
     last = {}
     for t, v in changes:
@@ -45,6 +54,8 @@ def pwl(name, changes, initial, shift=None):
     for t, v in sorted(last.items()):
         if v == level:
             continue
+        if lead:
+            t = round(t - lead[v], 6)
         pts.append((t, level))
         pts.append((t + EDGE, v))
         level = v
@@ -55,6 +66,23 @@ def pwl(name, changes, initial, shift=None):
     items = [f"{when(t)} {'{vdd}' if v else '0'}" for t, v in pts]
     rows = [" ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
     return f"V{name} {name}_SRC 0 PWL(\n+ " + "\n+ ".join(rows) + ")"
+
+
+def we_delay_control():
+    """.control lines that delay WE's sources by WE_TD at the run's temperature."""
+    (warm, td_warm), (hot, td_hot) = WE_TD
+    return [".control",
+            "let we_td = 0",
+            f"if $temp > {hot:g}",
+            f"  let we_td = {td_hot:.4g}",
+            "else",
+            f"  if $temp > {warm:g}",
+            f"    let we_td = {td_warm:.4g}",
+            "  end",
+            "end",
+            "alter vwea td = $&we_td",
+            "alter vweb td = $&we_td",
+            ".endc"]
 
 
 def check_program(prog):
@@ -147,8 +175,9 @@ def sources(prog, shift_b=None, pins=None):
         ch = sorted(sig.get(name, []), key=lambda c: c[0])
         port_b = name in ("CLKB", "CSB", "WEB") or name.startswith(("ADDRB", "DINB"))
         initial = prog.sleep_initial if name == "SLEEP" else 0
-        lines.append(pwl(name, ch, initial, shift_b if port_b else None))
-        buf = "buf_4" if name.startswith("CLK") else "buf_2"
+        lead = {0: WE_FALL_LEAD, 1: 0.0} if prog.we_at_pins and name in ("WEA", "WEB") else None
+        lines.append(pwl(name, ch, initial, shift_b if port_b else None, lead))
+        buf = "buf_4" if name.startswith("CLK") and not prog.we_at_pins else "buf_2"
         lines.append(f"XB{name} {name}_SRC VSS VSS VDDT VDDT {name} sky130_fd_sc_hd__{buf}")
     return lines
 

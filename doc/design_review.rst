@@ -401,3 +401,22 @@ Findings made while the error model was built and compared with the extracted sl
        the model's smallest split at about 45 mV at ss_1v62_m20.
      - row sense_split_floor (174.4-246.4 mV in CI on commit 1d91b20); the fault caught in the
        same CI.
+
+Review of the port inputs
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Inputs falling 0.31 ns after the clock were latched at ss_1v62_m20 and fs_1v62_70, losing
+       writes.
+     - high
+     - LEB comes from the clock in one gate, like LE (periphery-16).
+     - row input_hold; macro bench timed at the pins.

@@ -94,6 +94,41 @@ def test_back_to_back_accesses_keep_cs_high_in_any_order_of_entry():
     assert csa([3, 4]).strip() == "0.0000n 0 30.3000n 0 30.4000n {vdd} 50.3000n {vdd} 50.4000n 0"
 
 
+def test_we_at_pins_leads_only_its_fall():
+    p = Program(6, [0.0])
+    p.write("A", 2, 1, 0x0001)
+    p.we_at_pins = True
+    lines = "\n".join(stimulus.sources(p)).replace("\n+ ", " ")
+    wea = re.search(r"VWEA WEA_SRC 0 PWL\(([^)]*)\)", lines).group(1)
+    cs = re.search(r"VCSA CSA_SRC 0 PWL\(([^)]*)\)", lines).group(1)
+    clka = re.search(r"VCLKA CLKA_SRC 0 PWL\(([^)]*)\)", lines).group(1)
+
+    # WE falls 48 ps early and rises on time; other inputs and the clock keep their edges
+    assert "20.3000n 0 20.4000n {vdd}" in wea
+    assert "30.2520n {vdd} 30.3520n 0" in wea
+    assert "30.3000n {vdd} 30.4000n 0" in cs
+    assert "10.0000n 0 10.1000n {vdd}" in clka
+    assert "XBCLKA CLKA_SRC VSS VSS VDDT VDDT CLKA sky130_fd_sc_hd__buf_2" in lines
+
+    p.we_at_pins = False
+    assert "CLKA sky130_fd_sc_hd__buf_4" in "\n".join(stimulus.sources(p))
+
+
+def test_we_delay_control_alters_both_we_sources_more_when_hotter():
+    lines = stimulus.we_delay_control()
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert [line.split()[1] for line in lines if line.startswith("alter")] == ["vwea", "vweb"]
+    (warm, td_warm), (hot, td_hot) = stimulus.WE_TD
+    assert warm < hot and 0 < td_warm < td_hot
+    assert f"if $temp > {hot:g}" in lines and f"  let we_td = {td_hot:.4g}" in lines
+
+
+def test_only_the_macro_bench_times_we_at_the_pins():
+    assert gen_stimulus.macro_program().we_at_pins
+    assert not gen_stimulus.access_program().we_at_pins
+    assert not gen_stimulus.power_program()[0].we_at_pins
+
+
 # programs the datasheet leaves undefined or the bench can't drive
 
 @pytest.mark.parametrize("build", [

@@ -25,9 +25,13 @@ def build():
     n = Netlist()
     v = "VVDD"
 
-    n.comment("latch enable")
+    n.comment("latch enables, each one gate from the clock (periphery-16)")
     n.nor(["CLK", "ACTD"], "LE", v, "LEG", wp=2.52, wn=0.84, why="drives 23 latch enables")
-    n.inv("LE", "LEB", v, 2.0, 1.0, why="drives 23 latch enables")
+    n.inv("CLK", "CLKN", v, 1.26, 0.84, why="light: only LEB's gate hangs on it")
+    n.mos("p", "LEB", "CLKN", v, 4.0, why="closes the latches' pfet sides as LE closes their nfet sides")
+    n.mos("p", "LEB", "ACTN", v, 0.84, why="holds LEB high through a cycle that outlasts the clock's high phase")
+    n.mos("n", "LEB", "CLKN", "LEBN", 1.26)
+    n.mos("n", "LEBN", "ACTN", "VSS", 1.26, shared=True)
     n.cap("LE", 10, "~50 um along the 23 latches")
     n.cap("LEB", 10, "~50 um along the 23 latches")
 

@@ -56,7 +56,7 @@ power at tt_1v80_27) is judged there only.
 | Parameter | Value | How it is set |
 |---|---|---|
 | Clock period, each port | at least 10 ns | the specification's 100 MHz |
-| CS, WE, ADDR, DIN hold after the port clock's rise | at least 0.3 ns | every bench launches its inputs there, and an address that changed 0.17-0.19 ns after the rise was missed at ss_1v62_m20 and sf_1v62_m20 |
+| CS, WE, ADDR, DIN hold after the port clock's rise | at least 0.3 ns | the input latches took no change, rising or falling, that came 0.2 ns or more after the rise at the pins, at every corner and crossing (inhold bench, row input_hold, clock and inputs through sky130_fd_sc_hd__buf_2); in the macro bench WE falls 0.30 ns after its clock at the pins |
 | CS, WE, ADDR, DIN setup to the port clock's rise | not characterised | the benches launch each input 0.3 ns after its port's previous edge, with 100 ps edges through a sky130_fd_sc_hd__buf_2, so every input has most of a cycle of setup |
 | Clock-to-output access, t_access | 1.265-2.525 ns | access bench, from the clock's rise through VDD/2 to the last DOUT bit through VDD/2, with each DOUT loaded by a sky130_fd_sc_hd__buf_2 and 10 fF (electrical characteristics) |
 | SLEEP change after CLKA's rise | 0.3 ns to 3.0 ns | SLEEP must change only while CLKA is high |

@@ -73,10 +73,11 @@ its rule.
 
 ## Port inputs
 Each port's clock reaches its input latches through an or2_4, which adds to the time that the
-inputs must be held. On transistors, with the port's control and its clock pin loaded as in the
-macro, an address that changed 0.17 to 0.19 ns after the clock's rise at the pin was not caught at
-ss_1v62_m20 and sf_1v62_m20 (0.02 to 0.04 ns before the gate). Hold every input at least 0.3 ns,
-which the macro's benches launch at.
+inputs must be held. Both sides of each latch close one gate after the port clock. On transistors,
+with the port's control behind its gate and the clock pin loaded as in the macro, no input that
+changed 0.2 ns or more after the clock's rise at the pin was taken, rising or falling, at the five
+corners and at the crossings, with the clock and the inputs driven through buf_2. Hold every input
+at least 0.3 ns. In the macro bench WE falls 0.30 ns after its clock at the pins.
 
 ## Figures
 From the whole-macro benches on sixteen extracted slices, each at its row's corner, in the

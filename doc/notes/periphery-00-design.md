@@ -5,7 +5,8 @@ cells/gen/), cells/timer.sp and cells/dpram_macro.sp (written by cells/gen/macro
 
 ## The cycle of one port
 1. While CLK is low and the port is idle, the 23 input latches (CS, READY, WE, A[3:0], DIN[15:0])
-   are transparent. The rising edge closes them, with a hold time of about one NOR delay (DR1).
+   are transparent. The rising edge closes both sides of each latch one gate later (DR1,
+   periphery-16).
 2. A set pulse at the edge sets the cycle latch ACT if CS and READY were latched high and ISO is
    low. READY is latched with the other inputs, so an access on the edge at which the sequencer
    drops READY still runs, and the next one starts nothing (periphery-09).
@@ -28,6 +29,7 @@ self-timed cycle needs no clock-low phase; it takes about 2 ns at tt.
 | Signal | Logic |
 |---|---|
 | LE | NOR(CLK, ACTD): latches transparent |
+| LEB | NAND(!CLK, !ACT): the latches' pfet sides, closed by the same edge as LE |
 | SETPN | NAND3(CLK, CLK delayed and inverted, CS & READY latched & !ISO) |
 | RDENB | NAND(ACTD, !WE latched): low on a read while ACT is set |
 | SAE | !((TSENSE & SAEB) \| RDENB): fires as TSENSE falls, held by SAEB until ACT falls |
