@@ -75,13 +75,15 @@ extracted slice and compares its split with the extracted column's transient; si
 "configured". Judged corners are in bold.
 
 Runs named below:
-- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-26, on commit 1d91b20: `time make
+- **[CI]** `.ci/run` in a fresh clone with an empty HOME, 2026-12-26, on commit bd7d8ee: `time make
   signoff` ran `signoff/dpram.toml` and `signoff/slice.toml` whole, at five jobs. CI passed, and
   both configurations ended **SIGNOFF PASS**: `signoff/dpram.toml` with every row met at every
   corner and its three faults caught, `signoff/slice.toml` with DRC at zero errors in both decks,
   LVS matched, the extracted wiring, both slice rows met at every corner and the layout fault
   caught.
-- **[CI e9e7007]** the CI before it (2026-12-26, commit e9e7007), before each pair was balanced at
+- **[CI 1d91b20]** the CI before it (2026-12-26, commit 1d91b20), before the input latches' fix
+  (periphery-16).
+- **[CI e9e7007]** the CI before that (2026-12-26, commit e9e7007), before each pair was balanced at
   the precharge and before the error model.
 - **[S]** `signoff sim signoff/dpram.toml BENCH --corner CORNER`, one bench at one corner, 2026-12-25,
   on commit 29da7dd, whose circuits and layout are those of e9e7007.
@@ -90,18 +92,19 @@ Runs named below:
 |---|---|---|---|---|---|---|---|
 | function_typical, function: macro.bit_errors, extracted slice | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
 | function_coverage: macro.bits_checked | >= 768 | **1536** | **1536** | **1536** | **1536** | **1536** | [CI] |
-| read_access: access.t_access_ns, extracted slice | <= 5 ns | **1.657** | **2.523** | **1.264** | **2.108** | **2.097** | [CI] |
+| read_access: access.t_access_ns, extracted slice | <= 5 ns | **1.678** | **2.546** | **1.279** | **2.131** | **2.118** | [CI] |
 | sense_offset_sigma: senseamp.offset_mv, sigma of 30, schematic | <= 8 mV | **5.45** | **5.11** | **5.92** | **5.59** | **5.10** | [CI] |
 | read_noise_margin: readnm.rnm_mv, worst of 20, schematic | >= 80 mV | **352** | **370** | **308** | **280** | **366** | [CI] |
 | hold_noise_margin: holdnm.hnm_mv, worst of 20, extracted slice | >= 100 mV | **613** | **546** | **622** | **471** | **546** | [CI] |
-| retention_current: retention.i_ret_na, both clocks at 100 MHz, extracted slice | <= 500 nA (stretch 200) | | | **18.06** | | | [CI] |
-| wakeup: wake.t_wake_ns, extracted slice | <= 50 ns | | **42.11** | | | | [CI] |
-| active_power: power.p_active_mw, extracted slice | <= 1.5 mW | **1.486** | | | | | [CI] |
+| retention_current: retention.i_ret_na, both clocks at 100 MHz, extracted slice | <= 500 nA (stretch 200) | | | **18.09** | | | [CI] |
+| wakeup: wake.t_wake_ns, extracted slice | <= 50 ns | | **42.14** | | | | [CI] |
+| active_power: power.p_active_mw, extracted slice | <= 1.5 mW | **1.491** | | | | | [CI] |
 | slice_function: sliceread.bit_errors, extracted | 0 bits | **0** | **0** | **0** | **0** | **0** | [CI] |
 | slice_coverage: sliceread.bits_checked, extracted | >= 64 | **64** | **64** | **64** | **64** | **64** | [CI] |
-| model_agreement: model.split_error_pct, worse port and bit | <= 10 % | **4.94** | **4.35** | **6.05** | **4.15** | **4.86** | [CI], model |
-| model_ber (stretch): model.ber | <= 1e-9 | | **2.4e-233** | | | | [CI], model |
-| sense_split_floor: model.split_min_mv (the sense budget's floor) | >= 100 mV | **219.8** | **174.4** | **246.4** | **204.0** | **181.3** | [CI], model |
+| model_agreement: model.split_error_pct, worse port and bit | <= 10 % | **5.02** | **4.34** | **6.12** | **4.12** | **4.87** | [CI], model |
+| model_ber (stretch): model.ber | <= 1e-9 | | **4.6e-234** | | | | [CI], model |
+| sense_split_floor: model.split_min_mv (the sense budget's floor) | >= 100 mV | **220.1** | **174.6** | **246.4** | **204.1** | **181.3** | [CI], model |
+| input_hold: inhold.hold_ns, port control behind its clock gate, schematic | <= 0.3 ns | **0.200** | **0.201** | **0.200** | **0.202** | **0.201** | [CI] |
 | sequencer_bench: seqbench.failures | 0 | **0** (Icarus, RTL and gates) | | | | | [CI] |
 | sequencer_reset: seqbench.unknown_outputs | 0 | **0** | | | | | [CI] |
 | sequencer_setup_slack / hold_slack | >= 0 ns | **1.111 / 0.090** (slow and fast Liberty, 5% derate) | | | | | [CI] |
@@ -117,25 +120,26 @@ Figures that no row names, from the same benches:
 
 | Figure | Budget (design review) | tt_1v80_27 | ss_1v62_m20 | ff_1v98_70 | sf_1v62_m20 | fs_1v62_70 | Run |
 |---|---|---|---|---|---|---|---|
-| access: split_at_sae_a_mv / _b_mv, each port's smallest, extracted slice | 150-250 at ss, sf; >= 100; ports within 20% | 254.6 / 250.2 | 203.8 / 206.4 | 289.3 / 277.5 | 241.1 / 232.7 | 210.8 / 209.5 | [CI] |
-| access: largest split at SAE, mV, extracted slice | 250 at ss, sf; <= 0.4 VDD | 262.0 | 215.7 | 298.3 | 246.4 | 220.5 | [CI] |
-| sliceread: split_a_mv / split_b_mv, extracted, default time step (reads about 10% high, model-01) | as above | 223.7 / 224.2 | 184.2 / 182.6 | 250.7 / 241.9 | 201.3 / 207.0 | 186.3 / 187.6 | [CI] |
-| model: split at SAE, A / B, the smaller bit, model | | 221.6 / 219.8 | 174.4 / 179.3 | 254.9 / 246.4 | 210.3 / 204.0 | 181.3 / 182.3 | [CI] |
+| access: split_at_sae_a_mv / _b_mv, each port's smallest, extracted slice | 150-250 at ss, sf; >= 100; ports within 20% | 254.9 / 250.4 | 204.2 / 206.5 | 289.3 / 277.3 | 241.3 / 233.1 | 210.9 / 209.5 | [CI] |
+| access: largest split at SAE, mV, extracted slice | 250 at ss, sf; <= 0.4 VDD | 261.7 | 215.1 | 299.0 | 246.7 | 220.8 | [CI] |
+| sliceread: split_a_mv / split_b_mv, extracted, default time step (reads about 10% high, model-01) | as above | 227.4 / 225.5 | 174.1 / 173.4 | 259.2 / 245.4 | 206.9 / 206.5 | 178.7 / 175.8 | [CI] |
+| model: split at SAE, A / B, the smaller bit, model | | 221.7 / 220.1 | 174.6 / 179.4 | 254.9 / 246.4 | 210.6 / 204.1 | 181.3 / 182.4 | [CI] |
 | model: offset sigma / mean of 30 single firings, mV, schematic | | 5.68 / 1.96 | 5.29 / 1.40 | 6.14 / 2.08 | 5.90 / 2.04 | 5.47 / 1.90 | [CI] |
 | model: input-referred noise, uV rms, estimate from .noise | | 388 | 370 | 401 | 344 | 491 | [CI] |
-| model: split needed for 1e-9 / margin, mV | margin > 0 | 36.1 / 183.7 | 33.2 / 141.1 | 39.0 / 207.5 | 37.5 / 166.5 | 34.8 / 146.4 | [CI] |
+| model: split needed for 1e-9 / margin, mV | margin > 0 | 36.1 / 184.0 | 33.2 / 141.4 | 39.0 / 207.4 | 37.5 / 166.6 | 34.8 / 146.5 | [CI] |
 | senseamp: mean offset of the 30 samples, mV | | 1.83 | 1.71 | 1.88 | 1.92 | 1.88 | [CI] |
 | senseamp: offset_nominal_mv, no mismatch, 0.5 mV step | at most a third of the sigma | 1.25 | 1.00 | 1.25 | 1.25 | 1.25 | [CI] |
-| retention: i_ret_stopped_na, both clocks stopped low | | | | 17.97 | | | [CI] |
-| retention: i_idle_na, awake, clocks stopped, no access | | | | 10,404 | | | [CI] |
-| retention: VGND / VVDD in retention, mV | VDD - VGND >= 1.25 V | | | 200.7 / 50.3 | | | [CI] |
+| retention: i_ret_stopped_na, both clocks stopped low | | | | 18.00 | | | [CI] |
+| retention: i_idle_na, awake, clocks stopped, no access | | | | 10,509 | | | [CI] |
+| retention: VGND / VVDD in retention, mV | VDD - VGND >= 1.25 V | | | 200.7 / 50.6 | | | [CI] |
 | retention: one column, footer off / on (the clamp's worth), nA | | | | 0.820 / 1.402 | | | [CI] |
-| wake: t_wake_a_ns (port A) | | | 32.10 | | | | [CI] |
-| wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.69 | | | | [CI] |
+| wake: t_wake_a_ns (port A) | | | 32.15 | | | | [CI] |
+| wake: VVDD at the later release, % of VDD | >= 95 at ss (DR13) | | 99.74 | | | | [CI] |
 | wake: i_wake_peak_ma (the header's rush) | 10 mA at ff (DR13) | | 3.80 | 9.19 | | | [CI], [S] at ff |
 | power: bit_errors of 128 | 0 | 0 | 0 | | | | [CI], [S] at ss |
 | power: p_active_mw at other corners | | | 1.164 | | | | [S] |
-| power: VVDD droop, lowest / mean, mV | 50 at ss (DR12) | 46.2 / 5.4 | 35.7 / 6.0 | | | | [CI], [S] at ss |
+| power: VVDD droop, lowest / mean, mV | 50 at ss (DR12) | 47.2 / 5.4 | 35.7 / 6.0 | | | | [CI], [S] at ss |
+| macro: WE's fall after each port's last write, A / B, at the pins, ns | the datasheet's 0.3 ns hold | 0.303 / 0.304 | 0.299 / 0.305 | 0.304 / 0.305 | 0.313 / 0.312 | 0.305 / 0.305 | [CI] |
 | coupling: coupled_diff_mv, extracted slice | <= 20 (DR3) | 6.49 | 5.98 | 6.86 | 3.45 | 5.98 | [S] |
 
 The [S] figures are from before each pair was balanced at the precharge, which adds 2.02 fF to BLA
@@ -161,8 +165,16 @@ largest splits at sf_1v62_m20 in the access bench, 259.6 mV (port A) and 266.3 m
 above 250 mV on each port's lighter line. One timer instant serves both lines of a pair, and the
 drawn pair's lines differ by 2.0 fF (A) and 4.3 fF (B) of wiring. Each column's precharge now
 carries that difference on the lighter line as a dummy run (periphery-15), and in [CI] every read's
-split at ss and sf lies in the window: largest 246.4 mV at sf, smallest 203.8 mV at ss. The active
-power rose by 15.9 uW to 1.486 mW at tt_1v80_27, 14 uW under its limit.
+split at ss and sf lies in the window: largest 246.7 mV at sf, smallest 204.2 mV at ss. The active
+power rose by 15.9 uW to 1.486 mW at tt_1v80_27 with the balancing, and by 5.2 uW more to 1.491 mW
+with the input latches' fix below, 8.7 uW under its limit.
+
+Each port's input latches close both their nfet and pfet sides one gate after the port clock
+(periphery-16). Before that, their pfet side closed one loaded stage later, and a falling WE,
+address or data bit up to 0.30 ns after the clock at the pins was still taken at ss_1v62_m20 and
+fs_1v62_70. The hold bench (`benches/inhold.sp`, row input_hold) steps each input's change from 0.2
+to 0.5 ns after the clock at the pins, and in [CI] no change was taken from the first step on. The
+macro bench drives its clocks through buf_2 and lets WE fall 0.30 ns after its clock at the pins.
 Retention with both clocks running draws 0.1 nA more than with them stopped; before the clock
 gates the sequencer alone drew 9.88 uA with both clocks running at ff_1v98_70.
 
@@ -175,18 +187,23 @@ retention sweep).
 ## Sign-off cost
 | Run | Wall time | CPU, user plus sys | Limit |
 |---|---|---|---|
-| `time make signoff` in [CI], five jobs, eight cores, both configurations | 62.0 min (3,720 s) | 252.9 core-minutes (14,892.0 s user, 281.8 s sys) | 200 core-minutes |
+| `time make signoff` in [CI], five jobs, eight cores, both configurations | 101.3 min (6,078.6 s) | 421.4 core-minutes (24,990.3 s user, 291.2 s sys) | 200 core-minutes |
+| the same in [CI 1d91b20], on the machine of the sessions before | 62.0 min (3,720 s) | 252.9 core-minutes (14,892.0 s user, 281.8 s sys) | 200 core-minutes |
 | the same in [CI e9e7007], before the error model | 52.0 min (3,123 s) | 222.7 core-minutes (13,200.2 s user, 159.7 s sys) | 200 core-minutes |
 | the same in the CI before the clock gates (commit e2c001a) | 77.3 min (4,640 s) | 344.0 core-minutes | 200 core-minutes |
 
-The sign-off is 26% over its 200 core-minutes. The five macro runs dominate it, at 24 to 30 minutes
-each. The model bench took 2.4 to 3.0 minutes a corner (13.5 minutes at five corners),
-and its fault reruns it at every corner; the three faults' reruns took 13.0 minutes of wall time. During
-[CI] three retention runs of another worktree shared the machine for most of the hour, which the
-CPU figure includes. Five jobs run the macro bench's five corners together in 22 of the machine's
-23 GiB. The attempts and what is left are in `doc/notes/benches-07-macro-cost.md`, and the row
-stays open as `r4_signoff_cost` in `signoff/pending`. On a 2-core machine the same CPU would take
-about 126 minutes for the sign-off alone, over CI's 120.
+The sign-off is more than twice its 200 core-minutes. The five macro runs dominate it, at 43 to
+53 minutes each in [CI] (24 to 30 in [CI 1d91b20]). This machine runs the whole-macro decks more
+slowly than the one before: the access bench at tt_1v80_27 took 9.85 and 9.93 CPU-minutes, with
+the input latches before and after their fix, run side by side (`signoff sim`, 2026-12-26), and
+the model bench, which the fix barely touches, 3.2 to 4.0 minutes a corner against 2.4 to 3.0.
+The hold bench adds about 1 minute a corner, and the macro bench's stimulus moved only WE's falls,
+which added 1% of time points on its buffers alone. During the last 16 minutes of [CI] two macro
+runs of another worktree shared the machine. Five jobs run the macro bench's five corners together
+in 22 of the machine's 23 GiB. The attempts and what is left are in
+`doc/notes/benches-07-macro-cost.md`, and the row stays open as `r4_signoff_cost` in
+`signoff/pending`. On a 2-core machine the same CPU would take about 211 minutes for the sign-off
+alone, over CI's 120.
 
 ## Set-up and use
 Two commands set up a fresh machine (Debian, with ngspice 45, Yosys, Icarus Verilog, the OpenROAD

@@ -3,7 +3,7 @@
 wearable-dpram is a 16-word by 16-bit dual-port SRAM register file on SKY130 for a wearable ECG
 patch SoC. Both ports read and write at up to 100 MHz on unrelated clocks. In the patch, port A
 writes the front end's samples and port B reads them to the DSP. Between bursts you put the macro
-into retention, where it keeps every word and draws 18.06 nA at 1.98 V and 70 C, against the
+into retention, where it keeps every word and draws 18.09 nA at 1.98 V and 70 C, against the
 specification's limit of 500 nA. In retention a pfet header switches off the periphery's supply
 (VVDD), an nfet footer with a diode clamp raises the array's virtual ground (VGND), and always-on
 clamps hold every wordline low. An always-on sequencer on sky130_fd_sc_hd runs sleep entry, wake
@@ -58,10 +58,10 @@ power at tt_1v80_27) is judged there only.
 | Clock period, each port | at least 10 ns | the specification's 100 MHz |
 | CS, WE, ADDR, DIN hold after the port clock's rise | at least 0.3 ns | the input latches took no change, rising or falling, that came 0.2 ns or more after the rise at the pins, at every corner and crossing (inhold bench, row input_hold, clock and inputs through sky130_fd_sc_hd__buf_2); in the macro bench WE falls 0.30 ns after its clock at the pins |
 | CS, WE, ADDR, DIN setup to the port clock's rise | not characterised | the benches launch each input 0.3 ns after its port's previous edge, with 100 ps edges through a sky130_fd_sc_hd__buf_2, so every input has most of a cycle of setup |
-| Clock-to-output access, t_access | 1.265-2.525 ns | access bench, from the clock's rise through VDD/2 to the last DOUT bit through VDD/2, with each DOUT loaded by a sky130_fd_sc_hd__buf_2 and 10 fF (electrical characteristics) |
+| Clock-to-output access, t_access | 1.279-2.546 ns | access bench, from the clock's rise through VDD/2 to the last DOUT bit through VDD/2, with each DOUT loaded by a sky130_fd_sc_hd__buf_2 and 10 fF (electrical characteristics) |
 | SLEEP change after CLKA's rise | 0.3 ns to 3.0 ns | SLEEP must change only while CLKA is high |
 | RST_N pulse | at least 2 ns | asynchronous |
-| READY_A, ASLEEP valid before the next CLKA edge | 2 ns | the sequencer's place-and-route timing at the slow and fast Liberty corners with a 5% derate (setup slack 1.111 ns, CI, commit 1d91b20) |
+| READY_A, ASLEEP valid before the next CLKA edge | 2 ns | the sequencer's place-and-route timing at the slow and fast Liberty corners with a 5% derate (setup slack 1.111 ns, CI, commit bd7d8ee) |
 | READY_B | rises in the CLKB domain, falls at e0 in the CLKA domain | synchronise READY_B before you use its fall |
 
 ## Reads and writes
@@ -103,9 +103,9 @@ delays, which no sign-off bench measures.
 
 ### Retention
 Retention holds while ASLEEP is high. You may stop CLKA and CLKB or leave them running, because
-always-on gates hold every clock inside the macro. At ff_1v98_70 the macro draws 18.06 nA with
-both clocks at 100 MHz and 17.97 nA with both stopped (CI, commit 1d91b20). The array's virtual
-ground then sits at 200.7 mV and VVDD at 50.3 mV. The retention bench holds every port input low,
+always-on gates hold every clock inside the macro. At ff_1v98_70 the macro draws 18.09 nA with
+both clocks at 100 MHz and 18.00 nA with both stopped (CI, commit bd7d8ee). The array's virtual
+ground then sits at 200.7 mV and VVDD at 50.6 mV. The retention bench holds every port input low,
 and no run measured the current with the port inputs switching.
 
 ![Retention current against temperature at ff, 1.98 V, with both clocks running and stopped](plots/retention_vs_temp.png)
@@ -113,7 +113,8 @@ and no run measured the current with the port inputs switching.
 At ff, 1.98 V, the retention current falls from 18.06 nA at 70 C to 5.74 nA at -20 C, and running
 both clocks at 100 MHz adds 0.07 to 0.10 nA at every temperature. The table below and the plot
 are from the retention bench at ff_1v98_70 with its temperature set to each value (signoff sim,
-commit 58431d9). The run at 70 C gives the CI figures to the last digit.
+commit 58431d9, before the input latches' fix). Its run at 70 C gave the figures of the CI of
+commit 1d91b20 to the last digit, which lie 0.03 nA below those of the CI of commit bd7d8ee.
 
 | Temperature (C) | Clocks at 100 MHz (nA) | Clocks stopped (nA) | VGND (mV) | VVDD (mV) |
 |---|---|---|---|---|
@@ -131,10 +132,10 @@ commit 58431d9). The run at 70 C gives the CI figures to the last digit.
 | | VVDD reaches 95% of VDD | 11.1 ns |
 | w0 + 1 | Port A released, READY_A rises | 20.4 ns |
 | second CLKB edge after the wake flag reaches the synchroniser | Port B released, READY_B rises | 22.9-30.3 ns over four CLKB phases |
-| first access on each port | Port A's first word correct on DOUTA | 32.10 ns |
-| | Port B's first word correct on DOUTB | 42.11 ns, the latest of the four phases (limit 50 ns) |
+| first access on each port | Port A's first word correct on DOUTA | 32.15 ns |
+| | Port B's first word correct on DOUTB | 42.14 ns, the latest of the four phases (limit 50 ns) |
 
-The times are from the wake bench at ss_1v62_m20 (CI, commit 1d91b20). It starts from the
+The times are from the wake bench at ss_1v62_m20 (CI, commit bd7d8ee). It starts from the
 retention state with VVDD and the bitlines at 0, lowers SLEEP 0.3 ns after a CLKA edge, and repeats
 the wake with CLKB moved 0, 2.5, 5 and 7.5 ns against CLKA. Both ports ask for a read at every
 edge from w0 on, and the first one accepted is at the edge after each port's READY rises. The
@@ -168,7 +169,7 @@ rises, or at the third if RST_N rises within a flop's recovery time of a CLKA ed
 give those edges. It then stays in retention while SLEEP is high. With SLEEP low it wakes by the
 ordinary wake, with the next edge as w0. Every run of the macro bench starts in reset with a word
 preset in every row, and pulses RST_N low for 3 ns in retention before its second wake. Every word
-read back correctly after both wakes at all five corners (CI, commit 1d91b20).
+read back correctly after both wakes at all five corners (CI, commit bd7d8ee).
 
 ## Electrical characteristics
 Min and max are taken over the five corners, with the corner in parentheses, and typ is at
@@ -183,36 +184,36 @@ slice's area is signoff's measure of the drawn layout.
 
 | Figure | Condition | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Bits read wrong, whole macro | macro bench: write, read, sleep, wake, read back | 0 (all corners) | 0 | 0 (all corners) | bits | ≤ 0 | schematic | CI, commit 1d91b20 |
-| Bits checked, whole macro | the same run | 1536 (all corners) | 1536 | 1536 (all corners) | bits | ≥ 768 | schematic | CI, commit 1d91b20 |
-| Read access time | CLK rise to the last DOUT bit through VDD/2, both ports | 1.264 (ff) | 1.657 | 2.523 (ss) | ns | ≤ 5 | schematic | CI, commit 1d91b20 |
-| Split at SAE, port A, smallest | access bench, over reads and columns | 203.8 (ss) | 254.6 | 289.3 (ff) | mV | – | schematic | CI, commit 1d91b20 |
-| Split at SAE, port B, smallest | access bench, over reads and columns | 206.4 (ss) | 250.2 | 277.5 (ff) | mV | – | schematic | CI, commit 1d91b20 |
-| Split at SAE, largest | access bench, both ports | 215.7 (ss) | 262.0 | 298.3 (ff) | mV | – | schematic | CI, commit 1d91b20 |
-| Sense amplifier offset, sigma | 30 mismatch samples, fixed seed | 5.10 (fs) | 5.45 | 5.92 (ff) | mV | ≤ 8 | schematic | CI, commit 1d91b20 |
-| Read noise margin | both wordlines of a row open, worst of 20 samples | 280 (sf) | 352 | 370 (ss) | mV | ≥ 80 | schematic | CI, commit 1d91b20 |
-| Hold noise margin in retention | clamp engaged, worst of 20 samples | 471 (sf) | 613 | 622 (ff) | mV | ≥ 100 | schematic | CI, commit 1d91b20 |
-| Retention current | SLEEP and RST_N high, both clocks at 100 MHz, at ff_1v98_70 | – | – | 18.06 | nA | ≤ 500 (stretch 200) at ff | schematic | CI, commit 1d91b20 |
-| Retention current, clocks stopped | both clocks stopped low, at ff_1v98_70 | – | – | 17.97 | nA | – | schematic | CI, commit 1d91b20 |
-| Array virtual ground in retention | VGND against VSS, at ff_1v98_70 | – | – | 200.7 | mV | – | schematic | CI, commit 1d91b20 |
-| Idle current, awake | clocks stopped, no access, at ff_1v98_70 | – | – | 10.40 | uA | – | schematic | CI, commit 1d91b20 |
-| Wake time, SLEEP fall to the later port's first correct read | worst of four CLKB phases | 40.94 (ff) | 41.31 | 42.11 (ss) | ns | ≤ 50 at ss | schematic | CI, commit 1d91b20 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
-| Wake time, port A | SLEEP fall to port A's first correct read | 30.92 (ff) | 31.33 | 32.09 (ss) | ns | – | schematic | CI, commit 1d91b20 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
-| VVDD at READY's rise | lowest of both ports and four phases, % of VDD | 99.65 (fs) | 99.73 | 99.73 (tt) | % | – | schematic | CI, commit 1d91b20 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
-| Header rush current | peak supply current from SLEEP's fall to the first READY | 3.80 (ss) | 6.78 | 9.19 (ff) | mA | – | schematic | CI, commit 1d91b20 (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
-| Active power | A writes and B reads random data, both at 100 MHz | 1.130 (sf) | 1.486 | 1.868 (ff) | mW | ≤ 1.5 at tt | schematic | CI, commit 1d91b20 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
-| VVDD droop, lowest point | same traffic, VDD less the lowest VVDD | 35.4 (sf) | 46.2 | 57.4 (ff) | mV | – | schematic | CI, commit 1d91b20 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
-| VVDD droop, mean | same traffic, VDD less the mean VVDD | 5.3 (ff) | 5.4 | 6.0 (ss) | mV | – | schematic | CI, commit 1d91b20 (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
-| Slice area | one drawn column, of which the macro holds 16 (periphery not drawn) | – | 1041.9 | – | um2 | – | drawn | CI, commit 1d91b20 |
-| Model: split at SAE against the extracted slice | worst port | 4.15 (sf) | 4.94 | 6.05 (ff) | % | ≤ 10 | configured | CI, commit 1d91b20 |
-| Model: bit-error rate | 1.62 V, slow corner, at ss_1v62_m20 | – | – | 2.36e-233 | – | ≤ 1e-09 at ss | configured | CI, commit 1d91b20 |
+| Bits read wrong, whole macro | macro bench: write, read, sleep, wake, read back | 0 (all corners) | 0 | 0 (all corners) | bits | ≤ 0 | schematic | CI, commit bd7d8ee |
+| Bits checked, whole macro | the same run | 1536 (all corners) | 1536 | 1536 (all corners) | bits | ≥ 768 | schematic | CI, commit bd7d8ee |
+| Read access time | CLK rise to the last DOUT bit through VDD/2, both ports | 1.279 (ff) | 1.678 | 2.546 (ss) | ns | ≤ 5 | schematic | CI, commit bd7d8ee |
+| Split at SAE, port A, smallest | access bench, over reads and columns | 204.2 (ss) | 254.9 | 289.3 (ff) | mV | – | schematic | CI, commit bd7d8ee |
+| Split at SAE, port B, smallest | access bench, over reads and columns | 206.5 (ss) | 250.4 | 277.3 (ff) | mV | – | schematic | CI, commit bd7d8ee |
+| Split at SAE, largest | access bench, both ports | 215.1 (ss) | 261.7 | 299.0 (ff) | mV | – | schematic | CI, commit bd7d8ee |
+| Sense amplifier offset, sigma | 30 mismatch samples, fixed seed | 5.10 (fs) | 5.45 | 5.92 (ff) | mV | ≤ 8 | schematic | CI, commit bd7d8ee |
+| Read noise margin | both wordlines of a row open, worst of 20 samples | 280 (sf) | 352 | 370 (ss) | mV | ≥ 80 | schematic | CI, commit bd7d8ee |
+| Hold noise margin in retention | clamp engaged, worst of 20 samples | 471 (sf) | 613 | 622 (ff) | mV | ≥ 100 | schematic | CI, commit bd7d8ee |
+| Retention current | SLEEP and RST_N high, both clocks at 100 MHz, at ff_1v98_70 | – | – | 18.09 | nA | ≤ 500 (stretch 200) at ff | schematic | CI, commit bd7d8ee |
+| Retention current, clocks stopped | both clocks stopped low, at ff_1v98_70 | – | – | 18.00 | nA | – | schematic | CI, commit bd7d8ee |
+| Array virtual ground in retention | VGND against VSS, at ff_1v98_70 | – | – | 200.7 | mV | – | schematic | CI, commit bd7d8ee |
+| Idle current, awake | clocks stopped, no access, at ff_1v98_70 | – | – | 10.51 | uA | – | schematic | CI, commit bd7d8ee |
+| Wake time, SLEEP fall to the later port's first correct read | worst of four CLKB phases | 40.94 (ff) | 41.31 | 42.14 (ss) | ns | ≤ 50 at ss | schematic | CI, commit bd7d8ee (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
+| Wake time, port A | SLEEP fall to port A's first correct read | 30.92 (ff) | 31.33 | 32.15 (ss) | ns | – | schematic | CI, commit bd7d8ee (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
+| VVDD at READY's rise | lowest of both ports and four phases, % of VDD | 99.65 (fs) | 99.73 | 99.74 (ss) | % | – | schematic | CI, commit bd7d8ee (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
+| Header rush current | peak supply current from SLEEP's fall to the first READY | 3.80 (ss) | 6.78 | 9.19 (ff) | mA | – | schematic | CI, commit bd7d8ee (ss); signoff sim, commit 58431d9 (tt, ff, sf, fs) |
+| Active power | A writes and B reads random data, both at 100 MHz | 1.130 (sf) | 1.491 | 1.868 (ff) | mW | ≤ 1.5 at tt | schematic | CI, commit bd7d8ee (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
+| VVDD droop, lowest point | same traffic, VDD less the lowest VVDD | 35.4 (sf) | 47.2 | 57.4 (ff) | mV | – | schematic | CI, commit bd7d8ee (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
+| VVDD droop, mean | same traffic, VDD less the mean VVDD | 5.3 (ff) | 5.4 | 6.0 (ss) | mV | – | schematic | CI, commit bd7d8ee (tt); signoff sim, commit 58431d9 (ss, ff, sf, fs) |
+| Slice area | one drawn column, of which the macro holds 16 (periphery not drawn) | – | 1041.9 | – | um2 | – | drawn | CI, commit bd7d8ee |
+| Model: split at SAE against the extracted slice | worst port | 4.12 (sf) | 5.02 | 6.12 (ff) | % | ≤ 10 | configured | CI, commit bd7d8ee |
+| Model: bit-error rate | 1.62 V, slow corner, at ss_1v62_m20 | – | – | 4.60e-234 | – | ≤ 1e-09 at ss | configured | CI, commit bd7d8ee |
 
 The limit of a row that the specification sets at one corner holds there only. Active power, for
-example, is 1.486 mW at tt_1v80_27 against its limit of 1.5 mW, and 1.868 mW at ff_1v98_70.
+example, is 1.491 mW at tt_1v80_27 against its limit of 1.5 mW, and 1.868 mW at ff_1v98_70.
 
 Runs named in the table:
-- **CI, commit 1d91b20**: the sign-off's last full run (`signoff run` on both configurations) in CI
-  on 2026-12-26, on commit 1d91b20, whose circuits, layout and benches are those of this datasheet.
+- **CI, commit bd7d8ee**: the sign-off's last full run (`signoff run` on both configurations) in CI
+  on 2026-12-26, on commit bd7d8ee, whose circuits, layout and benches are those of this datasheet.
   Both configurations ended SIGNOFF PASS.
 - **signoff sim, commit 58431d9**: `signoff sim signoff/dpram.toml BENCH --corner CORNER` on
   2026-12-26, on commit 58431d9, before each column's lighter bitline carried its pair's extra
@@ -227,8 +228,8 @@ The table was printed by the plot script's `table` command from the values.csv o
 ## Bit-error rate and read margin
 The read margin is the bitline split at the moment the sense amplifier fires (SAE) against what
 the amplifier needs to decide correctly. On the transistors, each port's smallest split at SAE
-over all reads and columns is at least 39.9 times the amplifier's offset sigma at the same corner
-(203.8 mV against 5.11 mV at ss_1v62_m20, CI, commit 1d91b20). That ratio leaves out noise.
+over all reads and columns is at least 40.0 times the amplifier's offset sigma at the same corner
+(204.2 mV against 5.11 mV at ss_1v62_m20, CI, commit bd7d8ee). That ratio leaves out noise.
 
 The error model gives each port's split at SAE from the cell's read current integrated over the
 wordline's rise up to SAE, over the bitline pair's capacitance with the coupling between its two

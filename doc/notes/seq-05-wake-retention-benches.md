@@ -107,8 +107,9 @@ A sixth attempt took one operating point a secant step: VVDD and VGND held throu
 port latch nodes tied to 0 by `.ic`, each hold moved until it carried under 5 pA (at most eight
 operating points), and the holds opened 1 ps after time 0. It gave figures at all three crossings
 (i_ret_na 5.474, 5.556 and 3.677 nA at x1, x4 and x5, after 4, 5 and 4 operating points, 30 to 36
-CPU-minutes each), and 18.060 nA at ff_1v98_70 against 18.062 nA. That deck is on the branch
-`retcold` and is not in the committed bench: it came after the last CI, and it still needs a review
+CPU-minutes each), and 18.060 nA at ff_1v98_70 against 18.062 nA. That deck was on the branch
+`retcold`, which was never merged and is not in this repository, and it is not in the committed
+bench: it came after the CI of 1d91b20, and it still needs a review
 of its switches on VVDD and VGND, which are ideal elements inside the bench, of the latch states that
 it chooses, and of its reliance on dynamic gmin stepping, whose length has no count bound. Some of
 its diagnostic runs used that unbounded stepping and were stopped by hand after 6 to 23 minutes.
