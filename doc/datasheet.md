@@ -148,9 +148,10 @@ read comes 40.94 to 41.77 ns after SLEEP's fall, and the rush peaks at 9.19 mA a
 CLKA must be running when you lower SLEEP, because SLEEP comes from a CLKA flop and the wake needs
 the edge w0 after it. Keep it running until READY_A rises. CLKB must give two edges after w0 before
 READY_B can rise. If you stop CLKB through a whole sleep and wake, port B stays isolated with
-READY_B low until CLKB has given them. A CLKB edge that comes within about 0.5 ns after w0 may or
-may not be counted, so plan on READY_B within three CLKB periods of w0. You may raise SLEEP again
-at any edge of the wake, and the macro then returns to retention without releasing port A.
+READY_B low until CLKB has given them. A CLKB edge that comes shortly after w0 may or may not be
+counted, because the flag's path delay was not measured on transistors, so plan on READY_B within
+three CLKB periods of w0. You may raise SLEEP again at any edge of the wake, and the macro then
+returns to retention without releasing port A.
 
 Between READY's rise and a port's first read, DOUT holds no read data, and the wake bench shows
 every bit high there.
