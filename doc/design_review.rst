@@ -415,8 +415,7 @@ Review of the port inputs
      - Fix
      - Covered by
    * - P1
-     - Inputs falling 0.31 ns after the clock were latched at ss_1v62_m20 and fs_1v62_70, losing
-       writes.
+     - Inputs falling 0.31 ns after the clock were latched at ss_1v62_m20 and fs_1v62_70.
      - high
-     - LEB comes from the clock in one gate, like LE (periphery-16).
-     - row input_hold; macro bench timed at the pins.
+     - LEB made from the clock in one gate (periphery-16).
+     - row input_hold, failed before the fix; the macro bench, WE at 0.30 ns, did not.

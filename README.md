@@ -174,7 +174,9 @@ Each port's input latches close both their nfet and pfet sides one gate after th
 address or data bit up to 0.30 ns after the clock at the pins was still taken at ss_1v62_m20 and
 fs_1v62_70. The hold bench (`benches/inhold.sp`, row input_hold) steps each input's change from 0.2
 to 0.5 ns after the clock at the pins, and in [CI] no change was taken from the first step on. The
-macro bench drives its clocks through buf_2 and lets WE fall 0.30 ns after its clock at the pins.
+macro bench drives its clocks through buf_2 and lets WE fall 0.30 ns after its clock at the pins,
+but on the circuit before the fix it still read every bit right at ss_1v62_m20 and fs_1v62_70
+(WE at 0.303-0.306 ns, `signoff sim`), so the hold bench is the check that shows the fault.
 Retention with both clocks running draws 0.1 nA more than with them stopped; before the clock
 gates the sequencer alone drew 9.88 uA with both clocks running at ff_1v98_70.
 

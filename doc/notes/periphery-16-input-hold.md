@@ -90,4 +90,14 @@ Three versions were tried (`signoff sim`, 2026-12-26):
    before the fix WE fell 0.300 / 0.302 ns (A / B) after its clock at ss_1v62_m20 and 0.307 /
    0.303 ns at fs_1v62_70, and every bit read right (bit_errors 0 of 1536 at both). The faster
    clock edge at the pins shortens the hold, so this bench could not show the fault.
-3. WE's fall at the pins with the clocks on buf_2, as committed.
+3. WE's fall at the pins with the clocks on buf_2, as committed. On the circuit before the fix WE
+   fell 0.306 / 0.304 ns (A / B) after its clock at ss_1v62_m20 and 0.303 / 0.303 ns at
+   fs_1v62_70, and again every bit read right (bit_errors 0 of 1536 at both). In CI on the fixed
+   circuit it fell 0.299-0.313 ns after its clock, and every bit read right at every corner.
+
+So the macro bench does not show the fault. A falling WE was taken up to 0.301 ns at ss_1v62_m20 in
+the hold bench and not at 0.321, and the whole macro, whose pin times move by about 7 ps between
+runs of one stimulus (0.299 and 0.306 ns at ss_1v62_m20, on its 1 ns time step), puts WE just
+outside that window. The hold bench, stepped at the pins with its own calibration, is the check that
+catches it: row input_hold failed at 0.321 ns (ss_1v62_m20) and 0.301 ns (fs_1v62_70) before the
+fix.
