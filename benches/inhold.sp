@@ -99,10 +99,10 @@ CD0 D0 VSS 4f $ ~20 um to the write driver
 .option klu
 
 .control
-* pass -2 calibrates, pass -1 changes the inputs before the edge, the rest step their change
-* after CLKA at the pins
+* pass -2 calibrates; every other pass is the inputs' change after CLKA at the pins (ns), the
+* first of them before the edge
 save v(vdd) v(clka) v(we) v(a0) v(din0) v(a1) v(xpc.wel) v(al0) v(al1) v(d0)
-foreach pass -2 -1 0.20 0.22 0.24 0.26 0.28 0.30 0.32 0.34 0.36 0.38 0.40 0.42 0.44 0.46 0.48 0.50
+foreach pass -2 -0.5 0.20 0.22 0.24 0.26 0.28 0.30 0.32 0.34 0.36 0.38 0.40 0.42 0.44 0.46 0.48 0.50
   set tstop = 3.5n
   if $pass < -1.5
     set tstop = 4n
@@ -112,10 +112,6 @@ foreach pass -2 -1 0.20 0.22 0.24 0.26 0.28 0.30 0.32 0.34 0.36 0.38 0.40 0.42 0
   if $pass > -1.5
     let tf = 2e-9 + $pass * 1e-9 - $skew_fall
     let tr = 2e-9 + $pass * 1e-9 - $skew_rise
-    if $pass < -0.5
-      let tf = 2e-9 - 0.5e-9 - $skew_fall
-      let tr = 2e-9 - 0.5e-9 - $skew_rise
-    end
     alter @vfall[pulse] = [ $vdd_v 0 $&tf 100p 100p 10n 20n ]
     alter @vrise[pulse] = [ 0 $vdd_v $&tr 100p 100p 10n 20n ]
   end
@@ -179,7 +175,7 @@ foreach pass -2 -1 0.20 0.22 0.24 0.26 0.28 0.30 0.32 0.34 0.36 0.38 0.40 0.42 0
   end
 
   * changes before the edge are always taken, or the bench can't see one
-  if $pass > -1.5 and $pass < -0.5
+  if $pass > -1.5 and $pass < 0
     if k_we = 0 or k_a0 = 0 or k_din0 = 0 or k_a1 = 0
       echo "inhold: ERROR a change 0.5 ns before the edge was not taken"
       quit 1
