@@ -81,13 +81,13 @@ at least 0.3 ns. In the macro bench WE falls 0.30 ns after its clock at the pins
 
 ## Figures
 From the whole-macro benches on sixteen extracted slices, each at its row's corner, in the
-sign-off of commit 29da7dd (`.ci/run`, 2026-12-25):
+sign-off of commit bd7d8ee (`.ci/run`, 2026-12-26):
 
 | Figure | Condition | Value |
 |---|---|---|
-| i_ret_na | retention, SLEEP and RST_N high, both clocks at 100 MHz, ff_1v98_70 | 18.06 nA |
-| i_ret_stopped_na | retention, both clocks stopped low, ff_1v98_70 | 17.97 nA |
-| i_idle_na | awake after a wake, both clocks stopped, no access, ff_1v98_70 | 10.40 uA |
-| t_wake_ns | SLEEP's fall to the later port's first correct read, worst of four CLKB phases, ss_1v62_m20 | 42.10 ns (port A 32.09 ns) |
-| t_access_ns | clock edge to valid DOUT, ss_1v62_m20 | 2.53 ns |
-| p_active_mw | both ports at 100 MHz, A writes and B reads random data, tt_1v80_27 | 1.470 mW |
+| i_ret_na | retention, SLEEP and RST_N high, both clocks at 100 MHz, ff_1v98_70 | 18.09 nA |
+| i_ret_stopped_na | retention, both clocks stopped low, ff_1v98_70 | 18.00 nA |
+| i_idle_na | awake after a wake, both clocks stopped, no access, ff_1v98_70 | 10.51 uA |
+| t_wake_ns | SLEEP's fall to the later port's first correct read, worst of four CLKB phases, ss_1v62_m20 | 42.14 ns (port A 32.15 ns) |
+| t_access_ns | clock edge to valid DOUT, ss_1v62_m20 | 2.55 ns |
+| p_active_mw | both ports at 100 MHz, A writes and B reads random data, tt_1v80_27 | 1.491 mW |
